@@ -1,0 +1,74 @@
+# ----------------------------------------------------------------------------
+# Makefile: build and check the escrow-hold track-and-hold
+# ----------------------------------------------------------------------------
+
+SHELL    := /bin/bash
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CONFIG   := signoff/escrow_hold.toml
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CELLS    := hold_core gate_driver buffer_ota bias test_mux
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+TESTS    := $(sort $(wildcard tests/*.test))
+
+.PHONY: all netlist rtl test unit signoff pending accuracy clean
+.DELETE_ON_ERROR:
+
+# ---------------------------------------------------------------- main job
+
+all: netlist rtl
+	signoff sim $(CONFIG) sampling --corner typical --out build/signoff/main
+
+# ---------------------------------------------------------------- build
+
+netlist: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o build/netlist -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* into $@"; rm -f $@; exit 1; }
+
+rtl: build/rtl/sequencer.vvp
+
+build/rtl/sequencer.vvp: rtl/sequencer.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+# ---------------------------------------------------------------- checks
+
+# Every suite runs even when one fails, then every configuration is signed
+# off, and the pending list is printed last.
+test: netlist rtl
+	@status=0; \
+	$(MAKE) --no-print-directory unit || status=1; \
+	$(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$status
+
+unit:
+	@passed=0; failed=0; \
+	for suite in $(TESTS); do \
+	  echo "== $$suite"; \
+	  if tclsh $$suite; then passed=$$((passed + 1)); else failed=$$((failed + 1)); fi; \
+	done; \
+	echo "suites: $$passed passed, $$failed failed"; \
+	[ $$failed -eq 0 ]
+
+signoff: netlist rtl
+	@status=0; \
+	for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; \
+	exit $$status
+
+pending:
+	@echo "== signoff/pending"; cat signoff/pending
+
+# R8: the typical pedestal again at reltol 1e-6
+accuracy: netlist rtl
+	tclsh scripts/accuracy.tcl
+
+clean:
+	rm -rf build

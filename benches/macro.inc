@@ -1,0 +1,22 @@
+* ----------------------------------------------------------------------------
+* macro.inc: supplies, source impedances and loads of the macro
+* ----------------------------------------------------------------------------
+
+.include $ROOT/spice/track_hold.spice
+
+* supplies
+vdvdd dvdd 0 {vdd}
+vavdd avdd 0 {avdd}
+
+* source impedances
+rvin    vin_src    vin    100
+rsample sample_src sample 500
+
+* macro
+xdut vin vout atest sample seq_track test_mode dvdd avdd 0 track_hold
+
+* loads: SAR array and ATEST pad with tester
+cload   vout  0 2p
+cpad    atest 0 1p
+ctester atest 0 10p
+rtester atest 0 10meg

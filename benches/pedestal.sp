@@ -1,0 +1,87 @@
+pedestal: hold step of the whole macro at five DC input levels
+* ----------------------------------------------------------------------------
+* pedestal.sp: hold step at 0.5, 0.7, 0.9, 1.1 and 1.3 V
+* ----------------------------------------------------------------------------
+
+.include benches/macro.inc
+
+* timing
+.param tcycle = 500n
+.param tfirst = 100n
+.csparam vhalf = {vdd/2}
+
+* stimulus
+* Each level is held for three cycles and read at the third hold edge. The
+* input then moves by 200 mV at hold edge + 170 ns, inside that hold, to prove
+* that the switch is open.
+vsample sample_src 0 pulse(0 {vdd} {tfirst} 200p 200p 249.8n {tcycle})
+vvin vin_src 0 pwl(0 0.5 1.52u 0.5 1.525u 0.7 3.02u 0.7 3.025u 0.9
++ 4.52u 0.9 4.525u 1.1 6.02u 1.1 6.025u 1.3 7.52u 1.3 7.525u 1.1)
+vseq  seq_track 0 0
+vmode test_mode 0 0
+
+* Tight tolerances because the step is a fraction of a millivolt on 0.9 V
+.options reltol=1e-5 vntol=1e-7 abstol=1e-15 chgtol=1e-18 method=gear
+
+.control
+save v(vout) v(vin) v(sample)
+tran 0.1n 7.6u
+
+* readings at the third hold edge of each level
+let level = vector(5)
+let level[0] = 0.5
+let level[1] = 0.7
+let level[2] = 0.9
+let level[3] = 1.1
+let level[4] = 1.3
+let signed = vector(5)
+let holds = 0
+let index = 0
+foreach fall 3 6 9 12 15
+  let tedge = 1e9
+  let vedge = 1e9
+  let vread = -1e9
+  let vlate = 1e9
+  let vinread = 1e9
+  let vinlate = 1e9
+  meas tran tedge when v(sample)=$&vhalf fall=$fall
+  let tread = tedge + 150n
+  let tlate = tedge + 245n
+  meas tran vedge find v(vout) at=$&tedge
+  meas tran vread find v(vout) at=$&tread
+  meas tran vlate find v(vout) at=$&tlate
+  meas tran vinread find v(vin) at=$&tread
+  meas tran vinlate find v(vin) at=$&tlate
+  let signed[index] = (vread - vedge)*1000
+
+  * hold check: input moved, output did not
+  let inmove = abs(vinlate - vinread)
+  let outmove = abs(vlate - vread)
+  if inmove >= 0.1 & outmove < 1m
+    let holds = holds + 1
+  else
+    let vlevel = level[index]
+    echo "no hold at $&vlevel V: input moved $&inmove V, output moved $&outmove V"
+  end
+  let index = index + 1
+end
+
+* figures only when every level held
+if holds = 5
+  let index = 0
+  repeat 5
+    let vlevel = level[index]
+    let stepsigned = signed[index]
+    let magnitude = abs(stepsigned)
+    echo "step_mv = $&magnitude"
+    echo "step_signed_mv = $&stepsigned"
+    if abs(vlevel - 0.9) < 1m
+      echo "step_0v9_mv = $&magnitude"
+      echo "step_0v9_signed_mv = $&stepsigned"
+    end
+    let index = index + 1
+  end
+end
+.endc
+
+.end
