@@ -18,8 +18,8 @@ droop: held output change over 20 us at three DC input levels
 * stimulus
 vsample sample_src 0 pulse(0 {vdd} {tfirst} 200p 200p 249.8n 500n 3)
 vvin    vin_src    0 pwl(0 {level} {tmove} {level} {tmove + 5n} {level - 0.2})
-vseq    seq_track  0 0
-vmode   test_mode  0 0
+vseq    seq_track_src 0 0
+vmode   test_mode_src 0 0
 
 * Tight tolerances: the droop row is 1 mV
 .options reltol=1e-5 vntol=1e-7 abstol=1e-15 chgtol=1e-18 method=gear
@@ -54,7 +54,7 @@ foreach level 0.5 0.9 1.3
   meas tran vinmax max v(vin) from=$&tlate to=$&tend
   meas tran voutmin min v(vout) from=$&tlate to=$&tend
   meas tran voutmax max v(vout) from=$&tlate to=$&tend
-  if (vinmax - vinmin) >= 0.1 & (voutmax - voutmin) < 1m
+  if (vinmax - vinmin) ge 0.1 and (voutmax - voutmin) lt 1m
     let holds = holds + 1
   else
     echo "no hold at $level V"
@@ -63,7 +63,7 @@ foreach level 0.5 0.9 1.3
 end
 
 * figures only when every level held
-if holds = 3
+if holds eq 3
   let index = 0
   repeat 3
     let signed = droop[index]

@@ -9,8 +9,10 @@ vdvdd dvdd 0 {vdd}
 vavdd avdd 0 {avdd}
 
 * source impedances
-rvin    vin_src    vin    100
-rsample sample_src sample 500
+rvin    vin_src       vin       100
+rsample sample_src    sample    500
+rseq    seq_track_src seq_track 500
+rmode   test_mode_src test_mode 500
 
 * macro
 xdut vin vout atest sample seq_track test_mode dvdd avdd 0 track_hold

@@ -17,8 +17,8 @@ pedestal: hold step of the whole macro at five DC input levels
 vsample sample_src 0 pulse(0 {vdd} {tfirst} 200p 200p 249.8n {tcycle})
 vvin vin_src 0 pwl(0 0.5 1.52u 0.5 1.525u 0.7 3.02u 0.7 3.025u 0.9
 + 4.52u 0.9 4.525u 1.1 6.02u 1.1 6.025u 1.3 7.52u 1.3 7.525u 1.1)
-vseq  seq_track 0 0
-vmode test_mode 0 0
+vseq  seq_track_src 0 0
+vmode test_mode_src 0 0
 
 * Tight tolerances because the step is a fraction of a millivolt on 0.9 V
 .options reltol=1e-5 vntol=1e-7 abstol=1e-15 chgtol=1e-18 method=gear
@@ -44,6 +44,7 @@ foreach fall 3 6 9 12 15
   let vlate = 1e9
   let vinread = 1e9
   let vinlate = 1e9
+  let vinedge = -1e9
   meas tran tedge when v(sample)=$&vhalf fall=$fall
   let tread = tedge + 150n
   let tlate = tedge + 245n
@@ -51,23 +52,26 @@ foreach fall 3 6 9 12 15
   meas tran vread find v(vout) at=$&tread
   meas tran vlate find v(vout) at=$&tlate
   meas tran vinread find v(vin) at=$&tread
+  meas tran vinedge find v(vin) at=$&tedge
   meas tran vinlate find v(vin) at=$&tlate
   let signed[index] = (vread - vedge)*1000
 
-  * hold check: input moved, output did not
+  * track check: output followed the input before the edge
+  * hold check: input moved after the reading, output did not
+  let offset = abs(vedge - vinedge)
   let inmove = abs(vinlate - vinread)
   let outmove = abs(vlate - vread)
-  if inmove >= 0.1 & outmove < 1m
+  if offset lt 10m and inmove ge 0.1 and outmove lt 1m
     let holds = holds + 1
   else
     let vlevel = level[index]
-    echo "no hold at $&vlevel V: input moved $&inmove V, output moved $&outmove V"
+    echo "no track and hold at $&vlevel V: output $&offset V from input at the edge, input moved $&inmove V, output moved $&outmove V"
   end
   let index = index + 1
 end
 
 * figures only when every level held
-if holds = 5
+if holds eq 5
   let index = 0
   repeat 5
     let vlevel = level[index]
@@ -75,7 +79,7 @@ if holds = 5
     let magnitude = abs(stepsigned)
     echo "step_mv = $&magnitude"
     echo "step_signed_mv = $&stepsigned"
-    if abs(vlevel - 0.9) < 1m
+    if abs(vlevel - 0.9) lt 1m
       echo "step_0v9_mv = $&magnitude"
       echo "step_0v9_signed_mv = $&stepsigned"
     end

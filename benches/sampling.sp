@@ -22,29 +22,28 @@ sampling: 64 coherent samples of a 0.8 Vpp sine through the whole macro
 * moves by far more than 100 mV after the last reading.
 vsample sample_src 0 pulse(0 {vdd} {tfirst} 200p 200p 249.8n {tcycle} {clocks})
 vvin    vin_src    0 sin(0.9 0.4 {fin} 0 0 0)
-vseq    seq_track  0 0
-vmode   test_mode  0 0
+vseq    seq_track_src 0 0
+vmode   test_mode_src 0 0
 
 * Tight tolerances because the spectrum is read to -70 dBc of 0.4 V
 .options reltol=1e-5 vntol=1e-7 abstol=1e-15 chgtol=1e-18 method=gear
 
 .control
 save v(vout) v(vin) v(sample) i(vdvdd) i(vavdd)
-tran 1n {tlast + 1.1u}
+let tstop = tlast + 1.1u
+tran 1n $&tstop
 
 * samples
 let sample = vector(64)
 let index = 0
-let fall = 9
-while fall <= 72
+foreach fall 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63 64 65 66 67 68 69 70 71 72
   let tedge = 1e9
   let vread = 1e9
-  meas tran tedge when v(sample)=$&vhalf fall=$&fall
+  meas tran tedge when v(sample)=$&vhalf fall=$fall
   let tread = tedge + 150n
   meas tran vread find v(vout) at=$&tread
   let sample[index] = vread
   let index = index + 1
-  let fall = fall + 1
 end
 
 * hold check over the last, long hold
@@ -76,7 +75,7 @@ repeat 64
   print value >> samples.txt
   let index = index + 1
 end
-if (vinmax - vinmin) >= 0.1 & (voutmax - voutmin) < 1m
+if (vinmax - vinmin) ge 0.1 and (voutmax - voutmin) lt 1m
   echo "power_mw = $&power"
 else
   echo "no hold after the last sample: no figures"

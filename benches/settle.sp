@@ -22,8 +22,8 @@ settle: buffer settling after a full-span step, and core terminal voltages
 vsample sample_src 0 pulse(0 {vdd} {tfirst} 200p 200p 249.8n 500n 4)
 vvin    vin_src    0 pwl(0 {start} {tstep} {start} {tstep + 1n} {finish}
 +                        {tmove} {finish} {tmove + 5n} {0.9 + (finish - 0.9)*0.5})
-vseq    seq_track  0 0
-vmode   test_mode  0 0
+vseq    seq_track_src 0 0
+vmode   test_mode_src 0 0
 
 .options reltol=1e-5 vntol=1e-7 abstol=1e-15 chgtol=1e-18 method=gear
 
@@ -38,7 +38,7 @@ let gatechannel = vector(2)
 let holds = 0
 let index = 0
 foreach direction rise fall
-  if index = 0
+  if index eq 0
     alterparam start = 0.5
     alterparam finish = 1.3
   else
@@ -68,7 +68,7 @@ foreach direction rise fall
   meas tran vinmax max v(vin) from=$&tfinal to=$&tend
   meas tran voutmin min v(vout) from=$&tfinal to=$&tend
   meas tran voutmax max v(vout) from=$&tfinal to=$&tend
-  if (vinmax - vinmin) >= 0.1 & (voutmax - voutmin) < 1m
+  if (vinmax - vinmin) ge 0.1 and (voutmax - voutmin) lt 1m
     let holds = holds + 1
   else
     echo "no hold on the $direction step"
@@ -129,7 +129,7 @@ foreach direction rise fall
 end
 
 * figures only when both steps held
-if holds = 2
+if holds eq 2
   let index = 0
   repeat 2
     let value = error[index]

@@ -14,8 +14,8 @@ tracking: switch time constant over the input span
 
 * stimulus
 vsample sample_src 0 pulse(0 {vdd} {tfirst} 200p 200p 249.8n 500n 17)
-vseq    seq_track  0 0
-vmode   test_mode  0 0
+vseq    seq_track_src 0 0
+vmode   test_mode_src 0 0
 vvin    vin_src    0 pwl(0 0.45
 + 225n 0.45 225.01n 0.50
 + 725n 0.50 725.01n 0.55

@@ -14,40 +14,40 @@ C {devices/iopin.sym} -80 -260 0 0 {name=p5 lab=DVDD}
 C {devices/iopin.sym} -80 -230 0 0 {name=p6 lab=VSS}
 
 T {switch pair} 380 -320 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -200 0 0 {name=MP W=4.6 L=0.35 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=MP W=11.7 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 -200 0 0 {name=l1 lab=PGATE}
 C {devices/lab_pin.sym} 420 -230 0 1 {name=l2 lab=VIN}
 C {devices/lab_pin.sym} 420 -170 0 1 {name=l3 lab=HOLD}
 C {devices/lab_pin.sym} 420 -200 0 1 {name=l4 lab=DVDD}
-T {W 4.6 um: width balance against MN at 0.9 V
-(sizing bench, typical). Low VT so that the
-channel charge is linear over the span} 460 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MN W=2 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W 11.7 um: sets the balance at 0.9 V; standard VT
+because the low-VT device spread the step by 4 mV
+over the skew corners and leaked at fs_hot} 460 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MN W=1.59 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l5 lab=NGATE}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=l6 lab=HOLD}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l7 lab=VIN}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l8 lab=VSS}
-T {W 2 um: tracking time constant under 1 ns
-with 100 ohm at slow_cold, gate at VIN + DVDD} 460 -40 0 0 0.2 0.2 {}
+T {W 1.59 um: sizing bench at typical for Wp 11.7 um
+gave wn_um 1.5895 (step at that width -0.006 mV)} 460 -40 0 0 0.2 0.2 {}
 
 T {row-end dummies, off, on the VIN diffusion} 900 -320 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -200 0 0 {name=MPD1 W=2.3 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -200 0 0 {name=MPD1 W=5.85 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 880 -200 0 0 {name=l9 lab=DVDD}
 C {devices/lab_pin.sym} 920 -230 0 1 {name=l10 lab=VIN}
 C {devices/lab_pin.sym} 920 -170 0 1 {name=l11 lab=VIN}
 C {devices/lab_pin.sym} 920 -200 0 1 {name=l12 lab=DVDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1150 -200 0 0 {name=MPD2 W=2.3 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1150 -200 0 0 {name=MPD2 W=5.85 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1130 -200 0 0 {name=l13 lab=DVDD}
 C {devices/lab_pin.sym} 1170 -230 0 1 {name=l14 lab=VIN}
 C {devices/lab_pin.sym} 1170 -170 0 1 {name=l15 lab=VIN}
 C {devices/lab_pin.sym} 1170 -200 0 1 {name=l16 lab=DVDD}
 T {one finger of MP each} 1210 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=MND1 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=MND1 W=0.795 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l17 lab=VSS}
 C {devices/lab_pin.sym} 920 -30 0 1 {name=l18 lab=VIN}
 C {devices/lab_pin.sym} 920 30 0 1 {name=l19 lab=VIN}
 C {devices/lab_pin.sym} 920 0 0 1 {name=l20 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1150 0 0 0 {name=MND2 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1150 0 0 0 {name=MND2 W=0.795 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1130 0 0 0 {name=l21 lab=VSS}
 C {devices/lab_pin.sym} 1170 -30 0 1 {name=l22 lab=VIN}
 C {devices/lab_pin.sym} 1170 30 0 1 {name=l23 lab=VIN}

@@ -1,0 +1,39 @@
+.. ----------------------------------------------------------------------------
+.. design_notes.rst: design failures met, with cause and fix
+.. ----------------------------------------------------------------------------
+
+======================
+escrow-hold design notes
+======================
+
+Each note below records a failure met while designing, its cause and its fix.
+The figures name the run that produced them.
+
+1. Kinked hold step with a standard-VT PMOS
+===========================================
+
+A first core with a bootstrapped nfet_01v8 (W 2.5 um) and a pfet_01v8
+(W 16 um, L 0.15 um) balanced the hold step near 0.9 V but gave -0.79 mV at
+0.5 V and +4.18 mV at 1.3 V, a curvature of 2.86 mV and an estimated SFDR of
+55 dB (scratch transient of the switch alone at typical, gate phases from
+ideal sources, harmonics fitted to the step curve). The PMOS, with its bulk on
+DVDD, has a threshold near 0.89 V, so it carries no channel charge below
+mid-span and a growing one above. A pfet_01v8_lvt at L 0.35 um moved the kink
+to the bottom of the span (estimated 65.6 dB in the same run).
+
+2. Low-VT PMOS spread over the skew corners
+===========================================
+
+The low-VT PMOS sizes (Wn 1.24 to 2.0 um, Wp 4.6 to 7.4 um) moved the 0.9 V
+step by 4.4 to 7.0 mV between sf_cold and fs_hot, which no width balance can
+fit inside 1.5 mV, and the low-VT PMOS leaked at fs_hot (HOLD moved 0.3 to
+0.6 mV within 75 ns of a 0.2 V input move). The cause is that the low-VT
+channel charge depends on the process skew and the temperature far more than
+the overlap charge does. The fix was to return to the standard-VT PMOS, sized
+larger (Wn 1.6 um, Wp 11.73 um), and to let the curvature be set by the NMOS
+and PMOS widths together. Across the five corners this gave 0.9 V steps from
+-0.95 to +1.50 mV and a curvature of 0.53 mV at typical (scratch transients of
+the switch and gate driver, transistor sections of the kit only, no passive
+corners). The tracking time constant of this size reaches 1.24 ns at fs_hot
+and 0.5 V, and its spread over the span is 0.41 to 0.76 ns, above the core
+budget. That figure is printed by the ``tracking`` bench and remains open.

@@ -1,0 +1,119 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst: review findings and the runs that cover them
+.. ----------------------------------------------------------------------------
+
+==========================
+escrow-hold design review
+==========================
+
+1. Findings on the plan
+=======================
+
+The plan was reviewed before any design work by reviewers who had only the
+specification and the plan. Each finding below names its failing case, its
+severity, the fix that went into the design, and the test or run that covers
+it. A finding whose run does not exist yet names the later run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - A plain transmission gate has a dead band near 0.9 V at slow_cold and
+       sf_cold, so the time constant reaches 4 to 300 ns at mid-code.
+     - serious
+     - The NMOS gate is bootstrapped to VIN + DVDD in track. The sizing takes
+       the NMOS swing as VIN + DVDD.
+     - ``tracking`` bench (tau_ns at 17 levels) at every corner in CI; ``sampling``
+       at slow_cold and sf_cold.
+   * - R2
+     - The kit's NMOS overlap capacitance is about three times the PMOS one,
+       so the balance does not give Wn near Wp, and a plain gate misses the
+       SFDR row.
+     - serious
+     - Budgets re-derived as a power sum. The PMOS is a low-VT device at
+       L 0.35 um so that its channel charge is linear over the span.
+     - ``pedestal`` and ``sampling`` at every corner.
+   * - R3
+     - sf and fs were paired with the supply ends that offset their skew, so
+       the worst hold step (fs, 1.62 V, 125 C) was never run.
+     - serious
+     - Corners re-paired in the locked limits.
+     - ``pedestal`` at sf_cold and fs_hot in CI.
+   * - R4
+     - The late test-mode reading at hold edge + 20.15 us fell into the next
+       track phase, so the test droop read the pedestal.
+     - serious
+     - Readings at the last clock of track, 1 us and 19.9 us after the hold
+       edge, with the normal-mode reference over the same windows.
+     - ``tests/prodtest.test`` on a synthetic ATEST record, ``prodtest`` rows
+       at every corner.
+   * - R5
+     - With the ATEST load the buffer had 36 to 48 degrees of phase margin
+       and was still settling at 150 ns.
+     - serious
+     - The test-mode held value is read 1 us after the hold edge. The buffer
+       targets 45 degrees with the ATEST load.
+     - ``stability`` prints phase_margin_test_deg at every corner.
+   * - R6
+     - No bench told a held sample from a tracked one, so a driver that never
+       opens the switch passed every row.
+     - serious
+     - Every bench moves the input by at least 100 mV in a hold after its last
+       reading and prints figures only if VOUT stayed within 1 mV.
+     - Fault ``driver_select_inverted`` must fail ``hold_step_0v9``;
+       ``tests/holdcheck.test`` on held and tracked records.
+   * - R7
+     - A start-up figure taken against the run's own end passes a beta
+       multiplier stuck at zero current.
+     - serious
+     - The band comes from a forced start, and a run that never enters it
+       prints the run length.
+     - Recorded run with the start-up device removed (section 2).
+   * - R8
+     - ngspice's default reltol allows 0.9 mV at 0.9 V.
+     - serious
+     - reltol 1e-5, vntol 1e-7, abstol 1e-15 and chgtol 1e-18 in every
+       transient bench.
+     - ``make accuracy`` (section 2).
+   * - R9
+     - The two-run fit returns the zero crossing whatever CH or sign it
+       carries, so a sign fault in the sizing went unseen.
+     - serious
+     - The tests check the recovered overlap lengths. The width fault
+       exchanges a and b.
+     - ``tests/sizing.test`` with the three patches in ``tests/faults``.
+   * - R10
+     - A quadratic pedestal model misses the kinked hold-step curve by up to
+       0.4 mV.
+     - serious
+     - Piecewise-linear pedestal with hinges, fitted at six levels.
+     - ``model`` bench, not built yet (pending).
+   * - R11
+     - A beta multiplier on res_high_po spreads -42 % to +75 % over corners.
+     - minor
+     - Bias budget restated as -45 % to +75 %.
+     - ``startup`` prints iref_ua at every corner.
+   * - R12
+     - The hold-step budget summed to 1.7 mV.
+     - minor
+     - Restated as corner spread plus layout and mismatch within 1.2 mV.
+     - ``pedestal`` rows.
+   * - R13
+     - With AVDD up before DVDD the mux select is undefined and may join VOUT
+       to a driven ATEST.
+     - minor
+     - The mux stays off while DVDD is absent.
+     - Recorded run ``benches/mux_unpowered.sp`` (section 2).
+   * - R14
+     - TEST_EN falls asynchronously, so the first sample after test mode can
+       be spoiled.
+     - minor
+     - The datasheet states that the first sample after TEST_EN falls is not
+       valid.
+     - Sequencer bench, not built yet (pending).
