@@ -34,7 +34,7 @@ let tstop = tlast + 1.1u
 tran 1n $&tstop
 
 * samples
-let sample = vector(64)
+let held = vector(64)
 let index = 0
 foreach fall 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63 64 65 66 67 68 69 70 71 72
   let tedge = 1e9
@@ -42,7 +42,7 @@ foreach fall 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   meas tran tedge when v(sample)=$&vhalf fall=$fall
   let tread = tedge + 150n
   meas tran vread find v(vout) at=$&tread
-  let sample[index] = vread
+  let held[index] = vread
   let index = index + 1
 end
 
@@ -71,7 +71,7 @@ echo "# hold_input $&vinmin $&vinmax" > samples.txt
 echo "# hold_output $&voutmin $&voutmax" >> samples.txt
 let index = 0
 repeat 64
-  let value = sample[index]
+  let value = held[index]
   print value >> samples.txt
   let index = index + 1
 end

@@ -75,53 +75,53 @@ foreach direction rise fall
   end
 
   * core terminal pairs, worst over the run
-  let hold = v(xdut.hold)
-  let vin = v(vin)
-  let ngate = v(xdut.xcore.ngate)
-  let pgate = v(xdut.xcore.pgate)
-  let top = v(xdut.xcore.top)
-  let bot = v(xdut.xcore.bot)
-  let pboot = v(xdut.xcore.pboot)
-  let ncas = v(xdut.xcore.ncas)
-  let trk = v(xdut.trk)
-  let trkb = v(xdut.trkb)
-  let supply = v(dvdd)
+  let w_hold = v(xdut.hold)
+  let w_vin = v(vin)
+  let w_ngate = v(xdut.xcore.ngate)
+  let w_pgate = v(xdut.xcore.pgate)
+  let w_top = v(xdut.xcore.top)
+  let w_bot = v(xdut.xcore.bot)
+  let w_pboot = v(xdut.xcore.pboot)
+  let w_ncas = v(xdut.xcore.ncas)
+  let w_trk = v(xdut.trk)
+  let w_trkb = v(xdut.trkb)
+  let w_supply = v(dvdd)
   let pairs = vector(35)
-  let pairs[0] = vecmax(abs(hold - pgate))
-  let pairs[1] = vecmax(abs(hold - vin))
-  let pairs[2] = vecmax(abs(hold - supply))
-  let pairs[3] = vecmax(abs(pgate - vin))
-  let pairs[4] = vecmax(abs(pgate - supply))
-  let pairs[5] = vecmax(abs(vin - supply))
-  let pairs[6] = vecmax(abs(hold - ngate))
-  let pairs[7] = vecmax(abs(hold))
-  let pairs[8] = vecmax(abs(ngate - vin))
-  let pairs[9] = vecmax(abs(ngate))
-  let pairs[10] = vecmax(abs(vin))
-  let pairs[11] = vecmax(abs(bot - trkb))
-  let pairs[12] = vecmax(abs(bot))
-  let pairs[13] = vecmax(abs(trkb))
-  let pairs[14] = vecmax(abs(supply - ngate))
-  let pairs[15] = vecmax(abs(supply - top))
-  let pairs[16] = vecmax(abs(ngate - top))
-  let pairs[17] = vecmax(abs(ngate - pboot))
-  let pairs[18] = vecmax(abs(pboot - top))
-  let pairs[19] = vecmax(abs(bot - ngate))
-  let pairs[20] = vecmax(abs(bot - vin))
-  let pairs[21] = vecmax(abs(pboot - bot))
-  let pairs[22] = vecmax(abs(pboot))
-  let pairs[23] = vecmax(abs(pboot - trk))
-  let pairs[24] = vecmax(abs(pboot - supply))
-  let pairs[25] = vecmax(abs(trk - supply))
-  let pairs[26] = vecmax(abs(trk - bot))
-  let pairs[27] = vecmax(abs(trk))
-  let pairs[28] = vecmax(abs(ngate - ncas))
-  let pairs[29] = vecmax(abs(supply - ncas))
-  let pairs[30] = vecmax(abs(supply))
-  let pairs[31] = vecmax(abs(ncas))
-  let pairs[32] = vecmax(abs(ncas - trkb))
-  let pairs[33] = vecmax(abs(pgate - trk))
-  let pairs[34] = vecmax(abs(pgate))
+  let pairs[0] = vecmax(abs(w_hold - w_pgate))
+  let pairs[1] = vecmax(abs(w_hold - w_vin))
+  let pairs[2] = vecmax(abs(w_hold - w_supply))
+  let pairs[3] = vecmax(abs(w_pgate - w_vin))
+  let pairs[4] = vecmax(abs(w_pgate - w_supply))
+  let pairs[5] = vecmax(abs(w_vin - w_supply))
+  let pairs[6] = vecmax(abs(w_hold - w_ngate))
+  let pairs[7] = vecmax(abs(w_hold))
+  let pairs[8] = vecmax(abs(w_ngate - w_vin))
+  let pairs[9] = vecmax(abs(w_ngate))
+  let pairs[10] = vecmax(abs(w_vin))
+  let pairs[11] = vecmax(abs(w_bot - w_trkb))
+  let pairs[12] = vecmax(abs(w_bot))
+  let pairs[13] = vecmax(abs(w_trkb))
+  let pairs[14] = vecmax(abs(w_supply - w_ngate))
+  let pairs[15] = vecmax(abs(w_supply - w_top))
+  let pairs[16] = vecmax(abs(w_ngate - w_top))
+  let pairs[17] = vecmax(abs(w_ngate - w_pboot))
+  let pairs[18] = vecmax(abs(w_pboot - w_top))
+  let pairs[19] = vecmax(abs(w_bot - w_ngate))
+  let pairs[20] = vecmax(abs(w_bot - w_vin))
+  let pairs[21] = vecmax(abs(w_pboot - w_bot))
+  let pairs[22] = vecmax(abs(w_pboot))
+  let pairs[23] = vecmax(abs(w_pboot - w_trk))
+  let pairs[24] = vecmax(abs(w_pboot - w_supply))
+  let pairs[25] = vecmax(abs(w_trk - w_supply))
+  let pairs[26] = vecmax(abs(w_trk - w_bot))
+  let pairs[27] = vecmax(abs(w_trk))
+  let pairs[28] = vecmax(abs(w_ngate - w_ncas))
+  let pairs[29] = vecmax(abs(w_supply - w_ncas))
+  let pairs[30] = vecmax(abs(w_supply))
+  let pairs[31] = vecmax(abs(w_ncas))
+  let pairs[32] = vecmax(abs(w_ncas - w_trkb))
+  let pairs[33] = vecmax(abs(w_pgate - w_trk))
+  let pairs[34] = vecmax(abs(w_pgate))
   let stress[index] = vecmax(pairs)
   let gatebulk[index] = pairs[9]
   let gatechannel[index] = (pairs[6] + pairs[8] + abs(pairs[6] - pairs[8]))/2

@@ -25,9 +25,24 @@ lbreak out  inn    1e9
 cbreak inn  ac_src 1e9
 vac    ac_src 0    dc 0 ac 1
 
+* the same loop with the ATEST load behind the test mux
+vdvdd    dvdd          0         {vdd}
+vmode    test_mode_src 0         {vdd}
+rmode    test_mode_src test_mode 500
+rvin2    vin_src       inp2      100
+xbias2   ibias2 avdd 0 bias
+xbuf2    inp2 inn2 out2 ibias2 avdd 0 buffer_ota
+xmux     out2 atest test_mode dvdd avdd 0 test_mux
+cload2   out2  0 2p
+cpad     atest 0 1p
+ctester  atest 0 10p
+rtester  atest 0 10meg
+lbreak2  out2 inn2   1e9
+cbreak2  inn2 ac_src 1e9
+
 .control
 set num_threads=1
-save out inn
+save out inn out2 inn2
 
 foreach level 0.5 0.9 1.3
   alter vvin dc = $level
@@ -56,10 +71,26 @@ foreach level 0.5 0.9 1.3
     end
   end
 
+  * with the ATEST load
+  let loop2      = -v(out2)/v(inn2)
+  let loop2_db   = db(loop2)
+  let margin2    = 180 + cph(loop2)*180/pi
+  let phase_margin_test_deg = -999
+  let ugf2 = 0
+  let pm2 = -999
+  if real(loop2[0]) gt 0
+    if loop2_db[0] gt 0
+      meas ac ugf2 when loop2_db=0 cross=LAST
+      meas ac pm2  find margin2 at=ugf2
+      let phase_margin_test_deg = pm2
+    end
+  end
+
   echo "input_v = $level"
   echo "gain_db = $&gain_db"
   echo "ugf_mhz = $&ugf_mhz"
   echo "phase_margin_deg = $&phase_margin_deg"
+  echo "phase_margin_test_deg = $&phase_margin_test_deg"
   destroy all
 end
 .endc
