@@ -18,8 +18,15 @@ rvin vin_src inp 100
 xbias ibias avdd 0 bias
 xbuf  inp out out ibias avdd 0 buffer_ota
 
-* load: SAR array
-cload out 0 2p
+* loads: SAR array, and the test mux held off with its pad and tester
+vdvdd   dvdd          0         {vdd}
+vmode   test_mode_src 0         0
+rmode   test_mode_src test_mode 500
+xmux    out atest test_mode dvdd avdd 0 test_mux
+cload   out   0 2p
+cpad    atest 0 1p
+ctester atest 0 10p
+rtester atest 0 10meg
 
 * pin currents, positive into the pin
 .probe i(xbias,1) i(xbuf,5)

@@ -37,3 +37,18 @@ the switch and gate driver, transistor sections of the kit only, no passive
 corners). The tracking time constant of this size reaches 1.24 ns at fs_hot
 and 0.5 V, and its spread over the span is 0.41 to 0.76 ns, above the core
 budget. That figure is printed by the ``tracking`` bench and remains open.
+
+3. Hold step at fs_hot with the typical balance
+===============================================
+
+With Wn 1.59 um, the width that Algorithm 1 gives at typical for Wp 11.7 um
+(sizing bench at typical), the pedestal bench gave 0.9 V steps of +0.05 mV at
+typical, -0.87 mV at sf_cold and +1.62 mV at fs_hot, so fs_hot missed the
+1.5 mV row, and the sampling bench gave 59.1 dB SFDR at fs_hot. The cause is
+the PMOS threshold, which the sizing bench read as 1.16 V at sf_cold and
+0.64 V at fs_hot: the PMOS channel charge at 0.9 V, and with it the balanced
+width, moves from 0.93 um (sf_cold) to 3.65 um (fs_hot). The fix takes the
+width at which the sizing bench's own steps at sf_cold and fs_hot are equal
+and opposite. Its two runs per corner give -0.569 and -2.276 mV at sf_cold
+and +2.568 and +1.736 mV at fs_hot for Wn 1.19 and 1.99 um, so the two lines
+cross zero in sum at Wn 1.82 um. The typical step then sits near -0.3 mV.

@@ -22,13 +22,14 @@ C {devices/lab_pin.sym} 420 -200 0 1 {name=l4 lab=DVDD}
 T {W 11.7 um: sets the balance at 0.9 V; standard VT
 because the low-VT device spread the step by 4 mV
 over the skew corners and leaked at fs_hot} 460 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MN W=1.59 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MN W=1.82 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l5 lab=NGATE}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=l6 lab=HOLD}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l7 lab=VIN}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l8 lab=VSS}
-T {W 1.59 um: sizing bench at typical for Wp 11.7 um
-gave wn_um 1.5895 (step at that width -0.006 mV)} 460 -40 0 0 0.2 0.2 {}
+T {W 1.82 um: where the sizing bench steps at sf_cold and
+fs_hot are equal and opposite for Wp 11.7 um, which centres
+the corners (Algorithm 1 alone gives 1.59 um at typical)} 460 -40 0 0 0.2 0.2 {}
 
 T {row-end dummies, off, on the VIN diffusion} 900 -320 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -200 0 0 {name=MPD1 W=5.85 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -42,12 +43,12 @@ C {devices/lab_pin.sym} 1170 -230 0 1 {name=l14 lab=VIN}
 C {devices/lab_pin.sym} 1170 -170 0 1 {name=l15 lab=VIN}
 C {devices/lab_pin.sym} 1170 -200 0 1 {name=l16 lab=DVDD}
 T {one finger of MP each} 1210 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=MND1 W=0.795 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=MND1 W=0.91 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l17 lab=VSS}
 C {devices/lab_pin.sym} 920 -30 0 1 {name=l18 lab=VIN}
 C {devices/lab_pin.sym} 920 30 0 1 {name=l19 lab=VIN}
 C {devices/lab_pin.sym} 920 0 0 1 {name=l20 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1150 0 0 0 {name=MND2 W=0.795 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1150 0 0 0 {name=MND2 W=0.91 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1130 0 0 0 {name=l21 lab=VSS}
 C {devices/lab_pin.sym} 1170 -30 0 1 {name=l22 lab=VIN}
 C {devices/lab_pin.sym} 1170 30 0 1 {name=l23 lab=VIN}
