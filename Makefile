@@ -33,7 +33,7 @@ rtl: build/rtl/sequencer.vvp
 
 build/rtl/sequencer.vvp: rtl/sequencer.sv
 	@mkdir -p build/rtl
-	iverilog -g2012 -o $@ $<
+	iverilog -g2012 -s sequencer_cosim -o $@ $<
 
 # ---------------------------------------------------------------- checks
 

@@ -1,0 +1,264 @@
+# ----------------------------------------------------------------------------
+# prodtest.tcl: tester procedure on transistors against normal mode
+# ----------------------------------------------------------------------------
+
+set root [pwd]
+source [file join $root scripts tester.tcl]
+
+proc fail {message} {
+    puts stderr "prodtest: $message"
+    exit 1
+}
+
+# ---------------------------------------------------------------- inputs
+
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
+    if {![info exists env($name)] || $env($name) eq ""} {
+        fail "$name is not set"
+    }
+}
+set header  [file normalize $env(SIGNOFF_HEADER)]
+set netlist [file normalize $env(SIGNOFF_NETLIST)]
+set folder  [file normalize $env(SIGNOFF_DIR)]
+set top     [file join $root spice track_hold.spice]
+set rtl     [file join $root rtl sequencer.sv]
+set vvp     [file join $root build rtl sequencer.vvp]
+
+foreach path [list $header $netlist $top $rtl $vvp] {
+    if {![file readable $path]} {
+        fail "$path is missing"
+    }
+}
+if {[file mtime $vvp] < [file mtime $rtl]} {
+    fail "$vvp is older than $rtl"
+}
+
+# DVDD sets the logic thresholds of the tester
+set vdd {}
+if {[info exists env(SIGNOFF_VDD)]} {
+    set vdd $env(SIGNOFF_VDD)
+} else {
+    set channel [open $header r]
+    regexp -nocase {\.param\s+vdd\s*=\s*\{?([0-9.eE+-]+)} [read $channel] -> vdd
+    close $channel
+}
+if {![string is double -strict $vdd] || $vdd <= 0} {
+    fail "no DVDD value in SIGNOFF_VDD or $header"
+}
+set threshold [expr {$vdd/2.0}]
+
+# ---------------------------------------------------------------- stimulus
+
+# The normal-mode reference comes first: SAMPLE clocks, then stays low for one
+# 20 us hold. The clock then restarts, and TEST_EN rises 125 ns before a
+# falling SAMPLE edge, which captures it. Each hold ends with a 100 mV input
+# step after the late reading, to prove the hold.
+set period      500e-9
+set edge        200e-12
+set warm_cycles 6
+set normal_hold [expr {($warm_cycles - 1)*$period + $period/2}]
+set restart     [expr {$normal_hold + $tester::hold_time}]
+set capture     [expr {$restart + 2*$period + $period/2}]
+set test_en_at  [expr {$capture - 125e-9}]
+set test_hold   [expr {$capture + ($tester::hold_edge - 1)*$period}]
+set step_lead   20e-9
+set step_edge   5e-9
+set stop        [expr {$test_hold + $tester::hold_time + 200e-9}]
+
+proc sample_pwl {} {
+    global period edge warm_cycles normal_hold restart stop vdd
+    set points [list 0 0]
+    set rises {}
+    for {set k 0} {$k < $warm_cycles} {incr k} {
+        lappend rises [expr {$k*$period}]
+    }
+    for {set t $restart} {$t < $stop} {set t [expr {$t + $period}]} {
+        lappend rises $t
+    }
+    foreach rise $rises {
+        set fall [expr {$rise + $period/2}]
+        lappend points [expr {$rise + 1e-12}] 0 [expr {$rise + $edge}] $vdd \
+            $fall $vdd [expr {$fall + $edge}] 0
+    }
+    return $points
+}
+
+proc vin_pwl {level} {
+    global normal_hold test_hold step_lead step_edge period
+    set up1 [expr {$normal_hold + $tester::late_delay + $step_lead}]
+    set down1 [expr {$normal_hold + $tester::hold_time + $period/10}]
+    set up2 [expr {$test_hold + $tester::late_delay + $step_lead}]
+    set high [expr {$level + 0.1}]
+    return [list 0 $level $up1 $level [expr {$up1 + $step_edge}] $high \
+                $down1 $high [expr {$down1 + $step_edge}] $level \
+                $up2 $level [expr {$up2 + $step_edge}] $high]
+}
+
+proc wrap {points} {
+    set text ""
+    set line "+"
+    foreach {t v} $points {
+        append line [format " %.9g %.6g" $t $v]
+        if {[string length $line] > 70} {
+            append text $line "\n"
+            set line "+"
+        }
+    }
+    if {$line ne "+"} {
+        append text $line "\n"
+    }
+    return $text
+}
+
+# ---------------------------------------------------------------- deck
+
+proc write_deck {level path record} {
+    global header netlist top vvp vdd edge test_en_at stop
+    set channel [open $path w]
+    puts $channel "prodtest at $level V: tester procedure and normal-mode reference"
+    puts $channel "* ----------------------------------------------------------------------------"
+    puts $channel "* [file tail $path]: written by prodtest.tcl"
+    puts $channel "* ----------------------------------------------------------------------------"
+    puts $channel ""
+    puts $channel ".include $header"
+    puts $channel ".include $netlist"
+    puts $channel ".include $top"
+    puts $channel ""
+    puts $channel "* supplies and macro"
+    puts $channel "vdvdd dvdd 0 {vdd}"
+    puts $channel "vavdd avdd 0 {avdd}"
+    puts $channel "xdut vin vout atest sample seq_track test_mode dvdd avdd 0 track_hold"
+    puts $channel ""
+    puts $channel "* loads: SAR array and ATEST pad with tester"
+    puts $channel "cload   vout  0 2p"
+    puts $channel "cpad    atest 0 1p"
+    puts $channel "ctester atest 0 10p"
+    puts $channel "rtester atest 0 10meg"
+    puts $channel ""
+    puts $channel "* tester: input, SAMPLE and TEST_EN"
+    puts $channel "vvin vin_src 0 pwl("
+    puts -nonewline $channel [wrap [vin_pwl $level]]
+    puts $channel "+ )"
+    puts $channel "rvin vin_src vin 100"
+    puts $channel "vsample sample_src 0 pwl("
+    puts -nonewline $channel [wrap [sample_pwl]]
+    puts $channel "+ )"
+    puts $channel "rsample sample_src sample 500"
+    puts $channel [format "vtesten test_en 0 pwl(0 0 %.9g 0 %.9g {vdd})" \
+                       $test_en_at [expr {$test_en_at + $edge}]]
+    puts $channel ""
+    puts $channel "* sequencer RTL in Icarus"
+    puts $channel "* The input bridge delay stands for the clock-to-output time of the flops."
+    puts $channel ".model seq_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=0.3n fall_delay=0.3n)"
+    puts $channel ".model seq_rtl d_cosim delay=0.1n simulation=\"ivlng\" sim_args=\[\"$vvp\"\]"
+    puts $channel ".model seq_out dac_bridge(out_low=0 out_high={vdd} t_rise=200p t_fall=200p)"
+    puts $channel "abits  \[test_en sample\] \[test_en_d sample_d\] seq_in"
+    puts $channel "aseq   \[test_en_d sample_d\] \[test_mode_d seq_track_d\] seq_rtl"
+    puts $channel "alevel \[test_mode_d seq_track_d\] \[test_mode_src seq_track_src\] seq_out"
+    puts $channel "rmode  test_mode_src test_mode 500"
+    puts $channel "rtrack seq_track_src seq_track 500"
+    puts $channel ""
+    puts $channel "* Tight tolerances because the pedestal is read to tens of microvolts"
+    puts $channel ".options reltol=1e-5 vntol=1e-7 abstol=1e-15 chgtol=1e-18 method=gear"
+    puts $channel ""
+    puts $channel ".control"
+    puts $channel "set num_threads=1"
+    puts $channel "set wr_singlescale"
+    puts $channel "set wr_vecnames"
+    puts $channel "option numdgt=12"
+    puts $channel "save v(sample) v(test_en) v(vin) v(vout) v(atest)"
+    puts $channel [format "tran 0.1n %.9g 0 20n" $stop]
+    puts $channel "wrdata $record v(sample) v(test_en) v(vin) v(vout) v(atest)"
+    puts $channel "rusage totaltime"
+    puts $channel ".endc"
+    puts $channel ".end"
+    close $channel
+}
+
+# ---------------------------------------------------------------- runs
+
+proc simulate {deck log} {
+    if {[catch {exec ngspice -b -o $log $deck 2>@1} message]} {
+        fail "ngspice failed on $deck: $message (see $log)"
+    }
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    foreach pattern {{^Error} {[Tt]imestep too small} {simulation\(s\) aborted} {doAnalyses}} {
+        if {[regexp -line $pattern $text line]} {
+            fail "ngspice reported \"$line\" on $deck (see $log)"
+        }
+    }
+}
+
+proc measure {level record_path} {
+    global threshold
+    set names {v(sample) v(test_en) v(vin) v(vout) v(atest)}
+    set record [tester::read_record $record_path $names]
+    set times  [dict get $record time]
+    set sample [dict get $record v(sample)]
+    set vin    [dict get $record v(vin)]
+    set vout   [dict get $record v(vout)]
+    set atest  [dict get $record v(atest)]
+
+    # hold edges, from SAMPLE and TEST_EN alone
+    set rises [tester::crossings $times $sample $threshold rise]
+    set falls [tester::crossings $times $sample $threshold fall]
+    set enable [tester::crossings $times [dict get $record v(test_en)] $threshold rise]
+    if {[llength $enable] != 1} {
+        error "TEST_EN rises [llength $enable] times in the record"
+    }
+    set normal_edge [tester::normal_hold_edge $rises $falls]
+    set test_edge   [tester::test_hold_edge $falls [lindex $enable 0]]
+
+    # readings, checks and proof of hold
+    set normal [tester::readings $times $vout $normal_edge]
+    set test   [tester::readings $times $atest $test_edge]
+    set vin_normal [tester::value_at $times $vin [dict get [tester::windows $normal_edge] tracked]]
+    set vin_test   [tester::value_at $times $vin [dict get [tester::windows $test_edge] tracked]]
+    dict set normal track_error [tester::check_tracked [dict get $normal tracked] $vin_normal \
+                                     "VOUT in normal mode at $level V"]
+    dict set test track_error [tester::check_tracked [dict get $test tracked] $vin_test \
+                                   "ATEST in test mode at $level V"]
+    tester::check_held $times $vin $vout $normal_edge "VOUT in normal mode at $level V"
+    tester::check_held $times $vin $atest $test_edge "ATEST in test mode at $level V"
+    return [list $normal $test $normal_edge $test_edge]
+}
+
+set results {}
+set started [clock milliseconds]
+foreach level {0.5 0.9 1.3} {
+    set name [string map {. v} $level]
+    set deck   [file join $folder prodtest_$name.sp]
+    set log    [file join $folder prodtest_$name.log]
+    set record [file join $folder prodtest_$name.txt]
+    file delete -force $record
+    write_deck $level $deck $record
+    simulate $deck $log
+    if {[catch {measure $level $record} result]} {
+        fail "$level V: $result"
+    }
+    lappend results $level $result
+}
+
+# ---------------------------------------------------------------- figures
+
+foreach {level result} $results {
+    lassign $result normal test normal_edge test_edge
+    set pedestal_diff [expr {abs([dict get $test pedestal_mv] - [dict get $normal pedestal_mv])}]
+    set droop_diff    [expr {abs([dict get $test droop_mv] - [dict get $normal droop_mv])}]
+    puts [format "level_v = %.2f" $level]
+    puts [format "test_hold_edge_us = %.6f" [expr {$test_edge*1e6}]]
+    puts [format "normal_hold_edge_us = %.6f" [expr {$normal_edge*1e6}]]
+    foreach {mode values} [list test $test normal $normal] {
+        foreach key {tracked held late} {
+            puts [format "%s_%s_v = %.7f" $mode $key [dict get $values $key]]
+        }
+        puts [format "%s_track_error_mv = %.4f" $mode [expr {[dict get $values track_error]*1e3}]]
+        puts [format "%s_pedestal_signed_mv = %.4f" $mode [dict get $values pedestal_mv]]
+        puts [format "%s_droop_signed_mv = %.4f" $mode [dict get $values droop_mv]]
+    }
+    puts [format "pedestal_diff_mv = %.4f" $pedestal_diff]
+    puts [format "droop_diff_mv = %.4f" $droop_diff]
+}
+puts [format "prodtest_run_s = %.1f" [expr {([clock milliseconds] - $started)/1000.0}]]
