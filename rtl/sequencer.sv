@@ -19,8 +19,13 @@ module sequencer (
   // edge of normal mode, so the test-mode hold edge meets the same SAMPLE
   // transition as a normal one. TEST_EN must rise at least 100 ns before the
   // falling edge that is to capture it and at least 100 ns after the one
-  // before. SEQ_TRACK then falls on the eleventh falling edge, counting the
+  // before. SEQ_TRACK then falls on the twelfth falling edge, counting the
   // capturing edge as the first.
+  //
+  // TEST_MODE rises with SEQ_TRACK low and SEQ_TRACK follows one clock later.
+  // Raising both together at a hold edge gave the driver a 1 ns hold pulse in
+  // the middle of track, which drained the bootstrap capacitor, and the first
+  // test hold then read a pedestal 0.26 mV off.
 
   logic       enable_meta;
   logic       enable_sync;
@@ -48,8 +53,8 @@ module sequencer (
     end else if (enable_sync) begin
       if (!test_mode) begin
         test_mode <= 1'b1;
-        seq_track <= 1'b1;
-        phase     <= 6'd0;
+        seq_track <= 1'b0;
+        phase     <= 6'(CYCLE_CLOCKS - 1);
       end else begin
         phase     <= phase_next;
         seq_track <= (phase_next < 6'(TRACK_CLOCKS));

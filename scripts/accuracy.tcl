@@ -14,7 +14,7 @@ proc fail {message} {
 
 # run the typical pedestal with a given deck, return step_0v9_mv
 proc step_0v9 {deck out} {
-    if {[catch {exec signoff sim $::config pedestal --corner typical -j 1 \
+    if {[catch {exec signoff sim $::config pedestal --corner typical --samples 0 -j 1 \
                     -D pedestal_deck=$deck --out $out 2>@1} log]} {
         fail "signoff sim failed on $deck:\n$log"
     }

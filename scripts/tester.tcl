@@ -8,7 +8,7 @@ namespace eval tester {
     # sequencer timing, all in seconds
     variable setup          100e-9
     variable period         500e-9
-    variable hold_edge      11
+    variable hold_edge      12
     variable hold_time      20e-6
 
     # reading windows after the hold edge
@@ -138,7 +138,7 @@ proc tester::crossings {times values level direction} {
 # ---------------------------------------------------------------- timing
 
 # Test-mode hold edge: the falling SAMPLE edge that captures TEST_EN must come
-# at least the set-up time after it, and SEQ_TRACK falls on the eleventh
+# at least the set-up time after it, and SEQ_TRACK falls on the twelfth
 # falling edge counted from that one.
 proc tester::test_hold_edge {sample_falls test_en_rise} {
     variable setup

@@ -174,11 +174,11 @@ test prodtest-5.1 {crossings interpolate and keep their direction} -body {
     list [tester::crossings $times $values 1 rise] [tester::crossings $times $values 1 fall]
 } -result {0.5 2.5}
 
-test prodtest-5.2 {TEST_EN 125 ns ahead of an edge: hold edge is the eleventh} -body {
+test prodtest-5.2 {TEST_EN 125 ns ahead of an edge: hold edge is the twelfth} -body {
     set edges [falls 40]
     set hold [tester::test_hold_edge $edges [expr {2.25e-6 - 125e-9}]]
     format %.3f [expr {$hold*1e6}]
-} -result 7.250
+} -result 7.750
 
 test prodtest-5.3 {TEST_EN 50 ns ahead of an edge breaks the set-up} -body {
     tester::test_hold_edge [falls 40] [expr {2.25e-6 - 50e-9}]
@@ -190,7 +190,7 @@ test prodtest-5.4 {TEST_EN 50 ns after an edge is inside the removal window} -bo
 
 test prodtest-5.5 {a record too short for the hold edge fails} -body {
     tester::test_hold_edge [falls 8] 100e-9
-} -returnCodes error -result {record ends before falling SAMPLE edge 11 after TEST_EN}
+} -returnCodes error -result {record ends before falling SAMPLE edge 12 after TEST_EN}
 
 test prodtest-5.6 {normal-mode hold edge is the one before 20 us of low SAMPLE} -body {
     set rises {0 0.5e-6 1.0e-6 21.25e-6 21.75e-6}
