@@ -11,7 +11,7 @@ CELLS    := hold_core gate_driver buffer_ota bias test_mux
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 TESTS    := $(sort $(wildcard tests/*.test))
 
-.PHONY: all netlist rtl test unit signoff pending accuracy clean
+.PHONY: all netlist rtl test unit signoff pending accuracy recorded clean
 .DELETE_ON_ERROR:
 
 # ---------------------------------------------------------------- main job
@@ -69,6 +69,15 @@ pending:
 # R8: the typical pedestal again at reltol 1e-6
 accuracy: netlist rtl
 	tclsh scripts/accuracy.tcl
+
+# runs kept out of CI, whose results are recorded in the design review
+recorded: netlist rtl
+	@for corner in typical slow_cold fast_hot; do \
+	  signoff sim $(CONFIG) mux_unpowered --corner $$corner -j 1 --out build/signoff/mux_$$corner || exit 1; \
+	done
+	@for corner in typical slow_cold fast_hot sf_cold fs_hot; do \
+	  signoff sim $(CONFIG) sizing --corner $$corner -j 1 --out build/signoff/sizing_$$corner || exit 1; \
+	done
 
 clean:
 	rm -rf build

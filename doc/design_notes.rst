@@ -52,3 +52,18 @@ width at which the sizing bench's own steps at sf_cold and fs_hot are equal
 and opposite. Its two runs per corner give -0.569 and -2.276 mV at sf_cold
 and +2.568 and +1.736 mV at fs_hot for Wn 1.19 and 1.99 um, so the two lines
 cross zero in sum at Wn 1.82 um. The typical step then sits near -0.3 mV.
+
+4. Test-mode pedestal off by 0.26 mV
+====================================
+
+The first production-test run at typical read test-mode pedestals 0.26 mV
+(0.5 and 0.9 V) and 0.49 mV (1.3 V) more positive than the normal-mode ones,
+against the 0.3 mV agreement row. The bootstrapped NMOS gate sat 94 mV lower
+during the first test track than in normal mode (2.48 V against 2.58 V at
+0.9 V). The sequencer raised TEST_MODE and SEQ_TRACK together, 0.5 ns after a
+falling SAMPLE edge, so the driver saw SAMPLE fall and then SEQ_TRACK rise.
+The resulting 1 ns hold pulse in the middle of track pulled NGATE down, MB2
+then drained the top plate of CB into DVDD, and CB was not recharged until
+the hold that the tester reads. The sequencer now raises TEST_MODE with
+SEQ_TRACK low and raises SEQ_TRACK one clock later, so the first test track
+starts from a full hold.

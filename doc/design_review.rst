@@ -117,3 +117,54 @@ it. A finding whose run does not exist yet names the later run.
      - The datasheet states that the first sample after TEST_EN falls is not
        valid.
      - Sequencer bench, not built yet (pending).
+
+2. Cases from a second review
+=============================
+
+A second reading of the plan raised two more cases. They are entered below in
+the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - The bootstrapped NMOS gate rises to VIN + DVDD, so its gate-to-bulk
+       voltage and, at the start of track after a full-span step, its
+       gate-to-drain voltage exceed the 01v8 rating. The models do not break
+       down, so no row would show it.
+     - serious
+     - None yet. The settle bench prints the worst terminal pair of every
+       core device, and a row of the project's own holds it to 1.98 V. The
+       fix (an isolated p-well for the switch and its bootstrap devices, or
+       g5v0d10v5 bootstrap devices with a slower NGATE edge) must come before
+       the core is drawn.
+     - ``settle`` prints core_stress_v, core_gate_bulk_v and
+       core_gate_channel_v at every corner; row ``core_terminal_stress``
+       stays on the pending list.
+   * - S2
+     - The tester sees only TEST_EN, SAMPLE and ATEST, and an asynchronous
+       TEST_EN makes the clock count to the first test hold uncertain by one
+       clock, so the late reading could fall into the next track.
+     - serious
+     - The sequencer is clocked on the falling edge of SAMPLE, the normal
+       hold edge. TEST_EN must rise at least 100 ns before the capturing
+       falling edge and at least 100 ns after the one before. SEQ_TRACK then
+       falls on the twelfth falling edge, counting the capturing edge as the
+       first. The production-test script finds its windows from the TEST_EN
+       and SAMPLE waveforms alone.
+     - ``tests/prodtest.test`` checks the count against the RTL in Icarus,
+       and the set-up and removal windows; ``prodtest`` rows at every corner.
+
+3. Recorded runs
+================
+
+The runs below are not part of CI. Each was run once, and its result is
+recorded here.
+
+RECORDED_RUNS
