@@ -18,7 +18,7 @@ proc step_0v9 {deck out} {
                     -D pedestal_deck=$deck --out $out 2>@1} log]} {
         fail "signoff sim failed on $deck:\n$log"
     }
-    set found [regexp -all -inline -line {^\s*step_0v9_mv\s*=\s*(\S+)} $log]
+    set found [regexp -all -inline {[\s,]step_0v9_mv=([^,\s]+)} $log]
     if {[llength $found] != 2 || ![string is double -strict [lindex $found 1]]} {
         fail "$deck printed no single step_0v9_mv:\n$log"
     }
