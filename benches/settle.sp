@@ -74,7 +74,10 @@ foreach direction rise fall
     echo "no hold on the $direction step"
   end
 
-  * core terminal pairs, worst over the run
+  * core terminal pairs, worst over the run: every pair of terminals of
+  * every hold_core device (gate, drain, source and body of each MOS
+  * device, both plates of CH and CB). Junctions of the n-wells to the
+  * substrate are not device terminal pairs and are not measured here.
   let w_hold = v(xdut.hold)
   let w_vin = v(vin)
   let w_ngate = v(xdut.xcore.ngate)
@@ -86,7 +89,7 @@ foreach direction rise fall
   let w_trk = v(xdut.trk)
   let w_trkb = v(xdut.trkb)
   let w_supply = v(dvdd)
-  let pairs = vector(35)
+  let pairs = vector(36)
   let pairs[0] = vecmax(abs(w_hold - w_pgate))
   let pairs[1] = vecmax(abs(w_hold - w_vin))
   let pairs[2] = vecmax(abs(w_hold - w_supply))
@@ -122,6 +125,7 @@ foreach direction rise fall
   let pairs[32] = vecmax(abs(w_ncas - w_trkb))
   let pairs[33] = vecmax(abs(w_pgate - w_trk))
   let pairs[34] = vecmax(abs(w_pgate))
+  let pairs[35] = vecmax(abs(w_top - w_bot))
   let stress[index] = vecmax(pairs)
   let gatebulk[index] = pairs[9]
   let gatechannel[index] = (pairs[6] + pairs[8] + abs(pairs[6] - pairs[8]))/2

@@ -67,3 +67,38 @@ then drained the top plate of CB into DVDD, and CB was not recharged until
 the hold that the tester reads. The sequencer now raises TEST_MODE with
 SEQ_TRACK low and raises SEQ_TRACK one clock later, so the first test track
 starts from a full hold.
+
+5. Bootstrapped NMOS gate above the 01v8 rating (open)
+=====================================================
+
+The settle bench at sf_cold prints a worst core terminal pair of 3.149 V
+against the 1.98 V rating: the gate of MN sits at VIN + DVDD in track while
+its body is on VSS (core_gate_bulk_v 3.146 to 3.149 V). While HOLD catches
+up with a full-span step, gate to HOLD also reaches 2.04 to 2.21 V
+(core_gate_channel_v). Both figures are from ``signoff sim`` of the settle
+bench at sf_cold on the schematic.
+
+Attempt 1, not kept. MN, its dummies and the bootstrap NMOS devices were
+moved into an isolated p-well over deep n-well with the well on BOT (VIN in
+track, VSS in hold), and a delay of about 3 ns held PBOOT up until PMOS MP had
+brought HOLD near VIN. Gate to body fell to 1.875 to 1.879 V at sf_cold, but
+two new faults appeared:
+
+* the delay chain's long pull-down device (L 8 um, gate on TRK) coupled the
+  TRK edges into its output node, which swung from -0.64 V to 2.27 V, and
+  the node between the two series PBOOT pull-down devices floated to
+  -0.21 V in hold; the worst pair was 2.615 V (settle bench, sf_cold);
+* the well falls from VIN to VSS at every hold edge, after MN is off, and
+  the junction of the HOLD-side diffusion of MN to the well carries that step
+  onto CH: the pedestal bench at typical gave a hold step of 1.020 mV at
+  0.9 V and 1.327 mV at 1.3 V, against 0.271 and 0.878 mV for the design
+  with the body on VSS, which misses the 0.75 mV test-mode hold step row.
+
+The well step is the cause that rules the isolated well out for MN: any body
+node that follows VIN in track must return to a fixed level in hold, and the
+HOLD-side junction then moves the held charge by about VIN times 1 fF. The
+row core_terminal_stress stays on the pending list with 3.149 V at sf_cold.
+Still to try: g5v0d10v5 devices for the parts of the bootstrap that see
+VIN + DVDD (MN itself changes the width balance, the overlap and the tracking
+figures, so it needs a new sizing run), and a slower NGATE rise for the
+gate-to-HOLD transient.

@@ -74,13 +74,14 @@ it. A finding whose run does not exist yet names the later run.
      - serious
      - The band comes from a forced start, and a run that never enters it
        prints the run length.
-     - Recorded run with the start-up device removed (section 2).
+     - Fault ``bias_no_startup`` (the start-up device removed) must fail
+       ``bias_startup`` in every CI run; its figures are in section 3.
    * - R8
      - ngspice's default reltol allows 0.9 mV at 0.9 V.
      - serious
      - reltol 1e-5, vntol 1e-7, abstol 1e-15 and chgtol 1e-18 in every
        transient bench.
-     - ``make accuracy`` (section 2).
+     - ``make accuracy`` (section 3).
    * - R9
      - The two-run fit returns the zero crossing whatever CH or sign it
        carries, so a sign fault in the sizing went unseen.
@@ -109,7 +110,7 @@ it. A finding whose run does not exist yet names the later run.
        to a driven ATEST.
      - minor
      - The mux stays off while DVDD is absent.
-     - Recorded run ``benches/mux_unpowered.sp`` (section 2).
+     - Recorded run ``benches/mux_unpowered.sp`` (section 3).
    * - R14
      - TEST_EN falls asynchronously, so the first sample after test mode can
        be spoiled.
@@ -140,10 +141,11 @@ the same form.
        down, so no row would show it.
      - serious
      - None yet. The settle bench prints the worst terminal pair of every
-       core device, and a row of the project's own holds it to 1.98 V. The
-       fix (an isolated p-well for the switch and its bootstrap devices, or
-       g5v0d10v5 bootstrap devices with a slower NGATE edge) must come before
-       the core is drawn.
+       core device, and a row of the project's own holds it to 1.98 V. An
+       isolated p-well on the bootstrap's bottom plate was tried and not
+       kept: it stepped the well under HOLD at every hold edge (design
+       notes, note 5). g5v0d10v5 bootstrap devices with a slower NGATE edge
+       remain to be tried, before the core is drawn.
      - ``settle`` prints core_stress_v, core_gate_bulk_v and
        core_gate_channel_v at every corner; row ``core_terminal_stress``
        stays on the pending list.
@@ -167,4 +169,38 @@ the same form.
 The runs below are not part of CI. Each was run once, and its result is
 recorded here.
 
-RECORDED_RUNS
+All runs below use the schematic netlists with the estimated wire loads, on
+the committed design, and were run on 2026-12-25.
+
+R7, start-up device removed
+   The patch of fault ``bias_no_startup`` applied to a copy, then ``signoff
+   sim`` of the startup bench at typical, slow_cold and fast_hot. The bias
+   never reached its band from a forced zero-current start at any of the
+   three corners (time_stuck_us 30, the run length). From the supply ramps
+   it stayed off at typical and slow_cold (time_us 130, the run length) and
+   started by leakage at fast_hot (time_us 0 to 1.08). Rows
+   ``bias_startup`` and ``bias_startup_stuck`` both fail at typical and
+   slow_cold, so the fault is caught; CI runs it at every corner. With the
+   start-up device in place, iref_ua is 6.79 at slow_cold and 15.6 at
+   fast_hot (startup bench in the full ``signoff run``).
+
+R8, ``make accuracy``
+   The pedestal bench at typical with reltol 1e-5 gave step_0v9_mv 0.2711,
+   and the same deck at reltol 1e-6 gave 0.2720: the figure moved by
+   0.0009 mV, within the script's 0.020 mV bound.
+
+R13, ``benches/mux_unpowered.sp`` (``make recorded``)
+   AVDD ramped up in 1 us and in 100 us, and held, with DVDD at 0 V and ATEST
+   driven to AVDD. After the ramp the current through the mux was at most
+   0.029 nA (fast_hot), which moves VOUT by at most 0.29 uV; AVDD drew
+   2.4 nA at fast_hot. During the 1 us ramp the current peaked at 9.05 nA
+   (fast_hot), moving VOUT by 91 uV at most while DVDD is still absent. The
+   highest switch gate voltage in the mux was 1.01 V (slow_cold), against a
+   3.0 to 3.6 V AVDD. Corners run: typical, slow_cold and fast_hot.
+
+Sizing bench at every corner (``make recorded``)
+   Algorithm 1 for Wp 11.7 um gives wn_um 1.586 at typical, 1.357 at
+   slow_cold, 2.155 at fast_hot, 0.919 at sf_cold and 3.612 at fs_hot, with
+   lov_n_um 0.042 to 0.099 and lov_p_um 0.0105 to 0.0158. The switch uses
+   1.82 um, the width at which the hold steps at sf_cold and fs_hot are equal
+   and opposite (design notes, note 3).
