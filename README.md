@@ -41,6 +41,7 @@ tcltest, and `signoff`, the project's sign-off command. Only a run of `signoff` 
 | `make` | Builds the netlists and the sequencer, then runs the sampling bench at the typical corner and prints SFDR, ENOB and power |
 | `make test` | Runs every tcltest suite, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `make accuracy` | Reruns the typical pedestal bench at reltol 1e-6 and fails if step_0v9_mv moves by more than 20 uV |
+| `make recorded` | Runs the benches kept out of CI (the unpowered mux and the sizing bench at every corner); their results are recorded in the design review, section 3 |
 
 `.ci/run` installs the Debian packages that the checks use and runs `make test`.
 
