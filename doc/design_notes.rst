@@ -102,3 +102,27 @@ Still to try: g5v0d10v5 devices for the parts of the bootstrap that see
 VIN + DVDD (MN itself changes the width balance, the overlap and the tracking
 figures, so it needs a new sizing run), and a slower NGATE rise for the
 gate-to-HOLD transient.
+
+6. Test-mode pedestal off by 0.8 mV at fs_hot
+=============================================
+
+The first full sign-off run with the production-test bench at every corner
+read, at fs_hot, test-mode pedestals 0.39, 0.81 and 1.80 mV more positive
+than the normal-mode ones at 0.5, 0.9 and 1.3 V, against the 0.3 mV
+agreement row (typical gave at most 0.008 mV). The bootstrapped NMOS gate
+was 0.30 V lower at the test hold edge than at a normal one (2.075 against
+2.376 V at 0.9 V): the test track lasts 4 us instead of 250 ns, and NGATE
+sagged all through it. A 5 us track of hold_core alone at fs_hot and 0.9 V,
+run by hand, gave a sag of 80 mV/us, and 0.95 mV/us with MB2 at L 0.5 um:
+the leak was the off current of MB2, the PMOS that recharges CB from DVDD,
+whose source sits on the boosted top plate 0.75 V above DVDD at 125 C with a
+fast PMOS. MB2 is now 0.5 um long. The production-test bench then gave
+pedestal differences of at most 0.018 mV at fs_hot and 0.005 mV at sf_cold
+(``signoff sim`` of prodtest at each corner), and the pedestal bench gave
+step_0v9_mv 1.320 at fs_hot (1.374 before) and 1.282 at sf_cold.
+
+The same run also stopped at fs_hot on the production-test script's proof of
+hold: the input step after the late reading was 100 mV at the source, and
+the leakage drop across the 100 ohm source left 99.99 mV at VIN, under the
+100 mV that the hold check asks for. The step is now 200 mV, as in the other
+benches.

@@ -88,7 +88,9 @@ proc vin_pwl {level} {
     set up1 [expr {$normal_hold + $tester::late_delay + $step_lead}]
     set down1 [expr {$normal_hold + $tester::hold_time + $period/10}]
     set up2 [expr {$test_hold + $tester::late_delay + $step_lead}]
-    set high [expr {$level + 0.1}]
+    # 200 mV: the hold check asks for at least 100 mV at the VIN node, and
+    # the leakage drop across the 100 ohm source comes off a 100 mV step
+    set high [expr {$level + 0.2}]
     return [list 0 $level $up1 $level [expr {$up1 + $step_edge}] $high \
                 $down1 $high [expr {$down1 + $step_edge}] $level \
                 $up2 $level [expr {$up2 + $step_edge}] $high]

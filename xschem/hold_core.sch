@@ -68,12 +68,13 @@ C {devices/lab_pin.sym} 20 470 0 1 {name=l28 lab=BOT}
 C {devices/lab_pin.sym} 20 530 0 1 {name=l29 lab=VSS}
 C {devices/lab_pin.sym} 20 500 0 1 {name=l30 lab=VSS}
 T {recharges CB in 250 ns} -40 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 250 500 0 0 {name=MB2 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 250 500 0 0 {name=MB2 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 230 500 0 0 {name=l31 lab=NGATE}
 C {devices/lab_pin.sym} 270 470 0 1 {name=l32 lab=TOP}
 C {devices/lab_pin.sym} 270 530 0 1 {name=l33 lab=DVDD}
 C {devices/lab_pin.sym} 270 500 0 1 {name=l34 lab=TOP}
-T {recharges CB; well on TOP} 210 560 0 0 0.2 0.2 {}
+T {recharges CB; well on TOP. L 0.5 um: at 0.15 um its
+off current drained NGATE by 80 mV/us at fs_hot} 210 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 500 0 0 {name=MB3 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 480 500 0 0 {name=l35 lab=PBOOT}
 C {devices/lab_pin.sym} 520 470 0 1 {name=l36 lab=TOP}
