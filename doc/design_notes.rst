@@ -99,9 +99,16 @@ node that follows VIN in track must return to a fixed level in hold, and the
 HOLD-side junction then moves the held charge by about VIN times 1 fF. The
 row core_terminal_stress stays on the pending list with 3.149 V at sf_cold.
 Still to try: g5v0d10v5 devices for the parts of the bootstrap that see
-VIN + DVDD (MN itself changes the width balance, the overlap and the tracking
-figures, so it needs a new sizing run), and a slower NGATE rise for the
-gate-to-HOLD transient.
+VIN + DVDD, and a slower NGATE rise for the gate-to-HOLD transient. An
+estimate, not a run, for MN itself as a g5v0d10v5 device: for a switch of
+length L the product of its on resistance and its channel charge goes as
+L squared over the mobility, so at the 0.5 um minimum length the switch
+would need about eleven times the channel charge of the 0.15 um device for
+the same tracking time constant, which the tracking rows already miss.
+Other body arrangements for MN alone were reasoned through and not run: a
+well left floating at the sampled level in hold forward-biases its VIN-side
+junction when the input falls by more than about 0.5 V, and a well held at
+VIN joins the moving input to HOLD through the same junction.
 
 6. Test-mode pedestal off by 0.8 mV at fs_hot
 =============================================

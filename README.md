@@ -21,11 +21,36 @@ during track, so the switch conducts across the span at the slow and cold corner
 
 ## 1. Results
 
-The table below holds the worst figure of each row over the five corners, from RESULTS_RUN. Every figure
+The table below holds the worst figure of each row over the five corners, from the `signoff run signoff/escrow_hold.toml` of 2026-12-25 (verdict SIGNOFF OPEN), which CI's `make test` repeats. Every figure
 comes from the schematic netlists with estimated wire loads; no block is drawn yet, so the rows that the
 specification sets on the extracted core are still open on that count.
 
-RESULTS_TABLE
+| Row | Limit | Worst figure | At | Status |
+|---|---|---|---|---|
+| hold_step_0v9 | at most 1.5 mV | 1.320 mV | fs_hot | met |
+| hold_step_0v9_mismatch | at most 1.5 mV | 0.294 mV | typical, 10 samples | met |
+| hold_step_span | at most 5 mV | 3.381 mV | fs_hot | met |
+| hold_step_0v9_stretch (stretch) | at most 0.75 mV | 1.320 mV | fs_hot | missed at sf_cold and fs_hot |
+| buffer_settling | at most 0.4 mV | 0.010 mV | fs_hot | met |
+| buffer_phase_margin | at least 55 deg | 72.6 deg | fast_hot | met |
+| sfdr | at least 60 dB | 60.66 dB | fs_hot | met |
+| function_typical (ENOB) | at least 9 bit | 10.54 bit | typical | met |
+| function (ENOB) | at least 9 bit | 9.77 bit | fs_hot | met |
+| power | at most 1.5 mW | 0.536 mW | typical | met |
+| droop | at most 1 mV | 0.091 mV | fast_hot | met |
+| bias_startup | at most 10 us | 0.148 us | slow_cold | met |
+| bias_startup_stuck (own row) | at most 10 us | 0.368 us | slow_cold | met |
+| test_pedestal_agreement | at most 0.3 mV | 0.079 mV | fast_hot | met |
+| test_droop_agreement | at most 0.3 mV | 0.0001 mV | fs_hot | met |
+| core_terminal_stress (own row) | at most 1.98 V | 3.140 V | sf_cold | missed, pending |
+| tracking_time_constant (own row) | at most 1.0 ns | 1.172 ns | fs_hot | missed, pending |
+| tracking_spread (own row) | at most 0.3 ns | 0.670 ns | fs_hot | missed, pending |
+| model_agreement, model_sfdr_1024 | | not measured | | the model is not built yet |
+| sequencer_bench, sequencer_reset | | not measured | | the sequencer bench is not built yet |
+| flow_setup_slack, flow_hold_slack, flow_drc_violations | | not measured | | the sequencer flow is not built yet |
+
+The phase margin with the ATEST load in test mode (phase_margin_test_deg, no row) is 46.9 to 60.9 deg over the
+corners, lowest at fast_hot. The five planted faults of the configuration were each caught in the same run.
 
 The rows that are not met, and the parts not yet built, are listed in `signoff/pending`, which `make test`
 prints.
