@@ -185,9 +185,9 @@ R7, start-up device removed
    fast_hot (startup bench in the full ``signoff run``).
 
 R8, ``make accuracy``
-   The pedestal bench at typical with reltol 1e-5 gave step_0v9_mv 0.2711,
-   and the same deck at reltol 1e-6 gave 0.2720: the figure moved by
-   0.0009 mV, within the script's 0.020 mV bound.
+   The pedestal bench at typical with reltol 1e-5 gave step_0v9_mv 0.2573,
+   and the same deck at reltol 1e-6 gave 0.2581: the figure moved by
+   0.0008 mV, within the script's 0.020 mV bound.
 
 R13, ``benches/mux_unpowered.sp`` (``make recorded``)
    AVDD ramped up in 1 us and in 100 us, and held, with DVDD at 0 V and ATEST
@@ -199,8 +199,8 @@ R13, ``benches/mux_unpowered.sp`` (``make recorded``)
    3.0 to 3.6 V AVDD. Corners run: typical, slow_cold and fast_hot.
 
 Sizing bench at every corner (``make recorded``)
-   Algorithm 1 for Wp 11.7 um gives wn_um 1.586 at typical, 1.357 at
-   slow_cold, 2.155 at fast_hot, 0.919 at sf_cold and 3.612 at fs_hot, with
-   lov_n_um 0.042 to 0.099 and lov_p_um 0.0105 to 0.0158. The switch uses
+   Algorithm 1 for Wp 11.7 um gives wn_um 1.595 at typical, 1.358 at
+   slow_cold, 2.117 at fast_hot, 0.916 at sf_cold and 3.548 at fs_hot, with
+   lov_n_um 0.043 to 0.099 and lov_p_um 0.0104 to 0.0158. The switch uses
    1.82 um, the width at which the hold steps at sf_cold and fs_hot are equal
    and opposite (design notes, note 3).
