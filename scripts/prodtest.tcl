@@ -51,9 +51,9 @@ set threshold [expr {$vdd/2.0}]
 
 # The normal-mode reference comes first: SAMPLE clocks, then stays low for one
 # 20 us hold. The clock then restarts, and TEST_EN rises 125 ns before a
-# falling SAMPLE edge, which captures it. Each hold ends with a 100 mV input
+# falling SAMPLE edge, which captures it. Each hold ends with a 200 mV input
 # step after the late reading, to prove the hold.
-set period      500e-9
+set period      $tester::period
 set edge        200e-12
 set warm_cycles 6
 set normal_hold [expr {($warm_cycles - 1)*$period + $period/2}]
