@@ -229,7 +229,7 @@ proc tester::check_tracked {tracked vin what} {
 }
 
 # Proof of hold: between the late reading and the end of the hold the input
-# must move by 100 mV while the output stays within 1 mV.
+# must move by at least 100 mV while the output stays within 1 mV.
 proc tester::check_held {times vin out hold_edge_time what} {
     variable late_delay
     variable proof_end
