@@ -34,15 +34,20 @@ rtester atest 0 10meg
 * forced start
 * The operating point is pushed towards the running state, so the band
 * never comes from the state that a stuck circuit reaches by itself.
-.nodeset v(xbias.ngate)=0.85 v(xbias.pgate)={avdd - 1.4} v(xbias.kick)={avdd}
+.nodeset v(xbias.ngate)=0.85 v(xbias.pgate)={avdd - 1.4} v(xbias.kick)=0
 
 * stuck start
-* The ramp runs start every node at 0 V. The last run starts with AVDD
-* already up and the beta multiplier in its zero-current state, which only
-* the start-up device can leave: a supply ramp alone kicks it out.
-.param stuck = 0
+* The ramp runs start every node at 0 V. The last run starts from the state
+* that a running bias can fall into: AVDD already up, the beta multiplier at
+* zero current and the start-up nodes (KICK, PULLUP) at their levels in the
+* running operating point. AVDD starts up because a supply ramp alone can
+* kick the loop out of that state.
+.param stuck      = 0
+.param kick_level = 0
+.param pull_level = 0
 .ic v(avdd)={stuck*avdd} v(avdd_src)={stuck*avdd} v(xbias.pgate)={stuck*avdd}
-+   v(xbias.ngate)=0 v(xbias.kick)=0
++   v(xbias.ngate)=0 v(xbias.degen)=0
++   v(xbias.kick)={stuck*kick_level} v(xbias.pullup)={stuck*pull_level}
 
 .options reltol=1e-5 vntol=1e-7 abstol=1e-15 chgtol=1e-18 method=gear
 
@@ -50,10 +55,15 @@ rtester atest 0 10meg
 set num_threads=1
 
 * running state
+save xbias:ibias#branch xbias.kick xbias.pullup
 op
 let running_now = i(xbias:ibias)
+let kick_now    = v(xbias.kick)
+let pull_now    = v(xbias.pullup)
 setplot const
-let running = op1.running_now
+let running    = op1.running_now
+let kick_level = op1.kick_now
+let pull_level = op1.pull_now
 let iref_ua = running*1e6
 echo "iref_ua = $&iref_ua"
 
@@ -122,6 +132,8 @@ end
 
 * stuck start: failing value first, the run length
 alterparam stuck = 1
+alterparam kick_level = $&kick_level
+alterparam pull_level = $&pull_level
 reset
 alter @vavdd[pwl] = [ 0 $&supply 1 $&supply ]
 save avdd xbias:ibias#branch

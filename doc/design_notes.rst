@@ -133,3 +133,78 @@ hold: the input step after the late reading was 100 mV at the source, and
 the leakage drop across the 100 ohm source left 99.99 mV at VIN, under the
 100 mV that the hold check asks for. The step is now 200 mV, as in the other
 benches.
+
+7. Bias stuck at zero current with AVDD up
+==========================================
+
+The first start-up of the bias cell was a PMOS (MS1) that fed NGATE while a
+0.2 pF capacitor held its gate (KICK) low, with a mirror PMOS that charged the
+capacitor once the reference ran. It started the beta multiplier from a
+supply ramp and never again. Once KICK had reached AVDD, a reference that fell
+to zero current stayed there: a start with AVDD up, KICK at AVDD and the beta
+multiplier at zero current stayed at zero for the whole 30 us run at
+slow_cold and fast_hot (startup bench with KICK set to AVDD in its stuck
+start, run in a scratch copy at those two corners). The bench's own stuck
+start had KICK at 0 V, which is a fresh power-on, so it missed the fault.
+
+The start-up now senses NGATE at all times. MS2, one finger of MN1, holds
+KICK low while the reference runs. When NGATE falls to zero, a weak pull-up
+(MS3, 0.42/20 um, with its gate on NGATE and the diode MS4 above it) pulls
+KICK high, and the injector MS1 (NMOS, 1/1 um) joins PGATE to NGATE until the
+loop carries current. In the running state the gate of MS1 sits about 0.8 V
+below its source, and MS1 carries less than 1e-18 A at every corner. The
+pull-up branch then draws a standing current of 0.251 uA at fast_hot and
+less at the other corners (operating point of the cell with the buffer as its
+load, run by hand at each corner). The stuck start of the startup bench now
+begins with KICK and PULLUP at their levels in the running operating point.
+
+The startup bench gave the figures below at each corner (``signoff sim`` of
+the startup bench, one run per corner). A ramp time of 0 means that the
+current was inside its band before AVDD reached 90 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - iref_ua
+     - time_us, 1 us ramp
+     - time_us, 100 us ramp
+     - time_stuck_us
+     - Standing current (uA)
+   * - typical
+     - 10.06
+     - 0.137
+     - 0
+     - 0.084
+     - 0.035
+   * - slow_cold
+     - 6.79
+     - 0.517
+     - 0.461
+     - 0.277
+     - below 0.001
+   * - fast_hot
+     - 15.64
+     - 0.107
+     - 0
+     - 0.069
+     - 0.251
+   * - sf_cold
+     - 7.97
+     - 0.123
+     - 0
+     - 0.099
+     - 0.020
+   * - fs_hot
+     - 12.81
+     - 0.141
+     - 0
+     - 0.157
+     - 0.074
+
+The lowest buffer phase margin over the three input levels is 88.4 deg at
+slow_cold and 72.6 deg at fast_hot (``signoff sim`` of the stability bench). With MS1 removed by the
+fault patch, the ramps at typical settled only after 27.8 and 25.5 us, the
+ramps at slow_cold did not settle within the run, and the stuck start stayed at zero for
+30 us at both corners (``signoff sim`` of the startup bench on a patched
+copy).

@@ -46,19 +46,29 @@ C {devices/lab_pin.sym} 780 0 0 0 {name=l_MN5_g lab=NGATE}
 C {devices/lab_pin.sym} 820 30 0 1 {name=l_MN5_s lab=VSS}
 C {devices/lab_pin.sym} 820 0 0 1 {name=l_MN5_b lab=VSS}
 T {copy of MN1: sinks the reference from the buffer} 860 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 200 0 0 {name=MS1 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 820 170 0 1 {name=l_MS1_s lab=AVDD}
+T {Start-up senses NGATE all the time, so a stopped reference restarts} 800 100 0 0 0.2 0.2 {}
+T {while AVDD stays up. MS4 and MS3 draw under 0.3 uA while running.} 800 120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 200 0 0 {name=MS1 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 820 170 0 1 {name=l_MS1_d lab=PGATE}
 C {devices/lab_pin.sym} 780 200 0 0 {name=l_MS1_g lab=KICK}
-C {devices/lab_pin.sym} 820 230 0 1 {name=l_MS1_d lab=NGATE}
-C {devices/lab_pin.sym} 820 200 0 1 {name=l_MS1_b lab=AVDD}
-T {start-up: on while CS holds KICK low} 860 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 360 0 0 {name=MS2 W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 820 330 0 1 {name=l_MS2_s lab=AVDD}
-C {devices/lab_pin.sym} 780 360 0 0 {name=l_MS2_g lab=PGATE}
-C {devices/lab_pin.sym} 820 390 0 1 {name=l_MS2_d lab=KICK}
-C {devices/lab_pin.sym} 820 360 0 1 {name=l_MS2_b lab=AVDD}
-T {charges CS once running, then carries no current} 860 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 520 0 0 {name=CS model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 800 490 0 1 {name=l_CS_t lab=KICK}
-C {devices/lab_pin.sym} 800 550 0 1 {name=l_CS_b lab=VSS}
-T {0.2 pF: holds KICK low through the supply ramp} 860 500 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 820 230 0 1 {name=l_MS1_s lab=NGATE}
+C {devices/lab_pin.sym} 820 200 0 1 {name=l_MS1_b lab=VSS}
+T {small: any current starts the loop. Vgs near -0.8 V once running} 860 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 360 0 0 {name=MS2 W=10 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 820 330 0 1 {name=l_MS2_d lab=KICK}
+C {devices/lab_pin.sym} 780 360 0 0 {name=l_MS2_g lab=NGATE}
+C {devices/lab_pin.sym} 820 390 0 1 {name=l_MS2_s lab=VSS}
+C {devices/lab_pin.sym} 820 360 0 1 {name=l_MS2_b lab=VSS}
+T {one finger of MN1: sinks 2.5 uA, far above MS3} 860 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 520 0 0 {name=MS3 W=0.42 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 820 490 0 1 {name=l_MS3_s lab=PULLUP}
+C {devices/lab_pin.sym} 780 520 0 0 {name=l_MS3_g lab=NGATE}
+C {devices/lab_pin.sym} 820 550 0 1 {name=l_MS3_d lab=KICK}
+C {devices/lab_pin.sym} 820 520 0 1 {name=l_MS3_b lab=AVDD}
+T {narrow and long, gate on NGATE: weak once running} 860 500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 680 0 0 {name=MS4 W=2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 820 650 0 1 {name=l_MS4_s lab=AVDD}
+C {devices/lab_pin.sym} 780 680 0 0 {name=l_MS4_g lab=PULLUP}
+C {devices/lab_pin.sym} 820 710 0 1 {name=l_MS4_d lab=PULLUP}
+C {devices/lab_pin.sym} 820 680 0 1 {name=l_MS4_b lab=AVDD}
+T {diode: drops a threshold off the pull-up} 860 660 0 0 0.2 0.2 {}
