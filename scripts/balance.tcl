@@ -6,13 +6,15 @@
 # Transmission Gate Switch to Reduce Hold Error of S/H Circuit" (Sections II.C
 # and II.D), with the channel charge taken over the effective length L - 2 Lov
 # and a gate swing of its own for each device. The hold step is
-# DeltaV = a Wp - b Wn, so NMOS charge lowers HOLD and PMOS charge raises it.
-# Every quantity is in SI units (V, F, m, F/m2).
+# DeltaV = a Wp - b Wn + k, so NMOS charge lowers HOLD and PMOS charge raises
+# it. The fixed term k = Ccc Vcp / CH comes from a compensation capacitor that
+# couples a rising node onto HOLD, and is zero without one. Every quantity is
+# in SI units (V, F, m, F/m2).
 
 package require Tcl 8.6
 
 namespace eval balance {
-    namespace export coefficients step width fit
+    namespace export coefficients offset step width fit
 }
 
 # ---------------------------------------------------------------- parameters
@@ -57,6 +59,19 @@ proc balance::Hold {params} {
     return $ch
 }
 
+# The compensation capacitor and its swing come as a pair, or not at all.
+proc balance::Coupling {params} {
+    if {![dict exists $params cc] && ![dict exists $params swing_c]} {
+        return [list 0.0 0.0]
+    }
+    set cc      [Get $params cc]
+    set swing_c [Get $params swing_c]
+    if {$cc < 0} {
+        error "balance: compensation capacitance must not be negative, got $cc"
+    }
+    return [list $cc $swing_c]
+}
+
 # ---------------------------------------------------------------- forward model
 
 # Returns {a b} in volts per metre of width.
@@ -76,24 +91,32 @@ proc balance::coefficients {params} {
     return [list $a $b]
 }
 
+# Returns k in volts.
+proc balance::offset {params} {
+    lassign [Coupling $params] cc swing_c
+    return [expr {$cc * $swing_c / [Hold $params]}]
+}
+
 proc balance::step {params wp wn} {
     lassign [coefficients $params] a b
-    return [expr {$a * $wp - $b * $wn}]
+    set k [offset $params]
+    return [expr {$a * $wp - $b * $wn + $k}]
 }
 
 proc balance::width {params wp} {
     lassign [coefficients $params] a b
+    set k [offset $params]
     if {$b <= 0} {
         error "balance: NMOS coefficient b is not positive ($b), no balance exists"
     }
-    return [expr {$a / $b * $wp}]
+    return [expr {($a * $wp + $k) / $b}]
 }
 
 # ---------------------------------------------------------------- two-run fit
 
 # Each run is a dict {wp wn step}. The overlap lengths solve
 # x_i Lovp - y_i Lovn = z_i, equations (17) to (21) rewritten for the
-# effective length.
+# effective length, once k is taken off the step.
 proc balance::fit {params runs} {
     if {[llength $runs] != 2} {
         error "balance: the fit needs exactly two runs, got [llength $runs]"
@@ -105,6 +128,7 @@ proc balance::fit {params runs} {
     set l_p     [Get $params l_p]
     set swing_n [Get $params swing_n]
     set swing_p [Get $params swing_p]
+    set k       [offset $params]
 
     set rows {}
     foreach run $runs {
@@ -113,7 +137,7 @@ proc balance::fit {params runs} {
         set step [Get $run step]
         set x [expr {$wp * $cox_p / $ch * ($swing_p - $over_p)}]
         set y [expr {$wn * $cox_n / $ch * ($swing_n - $over_n)}]
-        set z [expr {$step - ($wp * $cox_p * $l_p * $over_p
+        set z [expr {$step - $k - ($wp * $cox_p * $l_p * $over_p
                               - $wn * $cox_n * $l_n * $over_n) / (2 * $ch)}]
         lappend rows [list $x $y $z]
     }

@@ -1,12 +1,6 @@
 # ----------------------------------------------------------------------------
 # sizing.tcl: NMOS width that balances the hold step
 # ----------------------------------------------------------------------------
-#
-# Two preliminary runs of hold_core at the design point fit the overlap
-# lengths, and Algorithm 1 then gives the NMOS width for the drawn PMOS. A
-# third run at that width checks the result. The NMOS gate is bootstrapped,
-# so its track level and its swing are both VIN + DVDD, while the PMOS gate
-# swings from 0 to DVDD.
 
 package require Tcl 8.6
 
@@ -29,6 +23,14 @@ namespace eval sizing {
     # preliminary NMOS widths, relative to the drawn one
     variable run_scales   {0.75 1.25}
     variable min_width_um 0.42
+
+    # port orders that the deck instantiates
+    variable core_ports   {VIN HOLD TRK TRKB DVDD VB VSS}
+    variable boost_ports  {VB AVDD VSS}
+
+    # switch devices: kit model and gate net
+    variable switch_model {n sky130_fd_pr__nfet_01v8 p sky130_fd_pr__pfet_01v8}
+    variable switch_gate  {n NGATE p PGATE}
 
     variable failing      1e9
 }
@@ -54,90 +56,162 @@ proc sizing::read_netlist {path} {
     return $lines
 }
 
-# Indices of the lines between .subckt hold_core and its .ends.
-proc sizing::core_range {lines} {
+proc sizing::words {line} {
+    return [regexp -all -inline {\S+} $line]
+}
+
+proc sizing::same {a b} {
+    return [string equal -nocase $a $b]
+}
+
+# line indices of .subckt and .ends
+proc sizing::subckt_range {lines cell} {
     set first -1
     set index 0
     foreach line $lines {
-        set words [string tolower [string trim $line]]
-        if {$first < 0 && [lindex $words 0] eq ".subckt" && [lindex $words 1] eq "hold_core"} {
+        set words [string tolower [words $line]]
+        if {$first < 0 && [lindex $words 0] eq ".subckt" && [lindex $words 1] eq $cell} {
             set first $index
         } elseif {$first >= 0 && [lindex $words 0] eq ".ends"} {
             return [list $first $index]
         }
         incr index
     }
-    error "sizing: the netlist holds no complete subcircuit hold_core"
+    error "sizing: the netlist holds no complete subcircuit $cell"
 }
 
-proc sizing::device_line {lines name} {
+proc sizing::core_range {lines} {
+    return [subckt_range $lines hold_core]
+}
+
+proc sizing::require_ports {lines cell expected} {
+    set first [lindex [subckt_range $lines $cell] 0]
+    set ports {}
+    foreach word [lrange [words [lindex $lines $first]] 2 end] {
+        if {[string first = $word] >= 0} break
+        lappend ports $word
+    }
+    if {[string toupper $ports] ne [string toupper $expected]} {
+        error "sizing: $cell has the ports \"$ports\", expected \"$expected\""
+    }
+}
+
+# bench cells and their port orders
+proc sizing::require_cells {lines} {
+    variable core_ports
+    variable boost_ports
+    require_ports $lines hold_core $core_ports
+    if {[catch {subckt_range $lines boost_ref}]} {
+        error "sizing: the netlist holds no subcircuit boost_ref, which makes VB (list boost_ref among the cells of the sizing bench)"
+    }
+    require_ports $lines boost_ref $boost_ports
+}
+
+# numeric instance parameter, with an optional default
+proc sizing::parameter {line key args} {
+    if {![regexp -nocase "\\s$key\\s*=\\s*(\\S+)" $line -> value]} {
+        if {[llength $args] == 0} {
+            error "sizing: the line \"[string range $line 0 60]\" has no $key= value"
+        }
+        return [lindex $args 0]
+    }
+    set value [string trim $value ']
+    if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+        error "sizing: the line \"[string range $line 0 60]\" has a $key= that is not a number: \"$value\""
+    }
+    return $value
+}
+
+# Lines of the NMOS (n) or PMOS (p) switch. Extracted netlists name devices
+# freely and may give each finger a line, so a switch line is found by its
+# gate net and by a drain and source on HOLD and VIN, in either order.
+proc sizing::switch_lines {lines type} {
+    variable switch_model
+    variable switch_gate
+    set model [dict get $switch_model $type]
+    set gate  [dict get $switch_gate $type]
     lassign [core_range $lines] first last
     set found {}
-    for {set i $first} {$i <= $last} {incr i} {
-        if {[string equal -nocase [lindex [lindex $lines $i] 0] $name]} {
-            lappend found $i
+    for {set i [expr {$first + 1}]} {$i < $last} {incr i} {
+        set words [words [lindex $lines $i]]
+        if {![regexp -nocase {^x} [lindex $words 0]]} continue
+        lassign $words name drain gate_net source bulk kind
+        if {![same $gate_net $gate]} continue
+        set ends [lsort [string toupper [list $drain $source]]]
+        if {$ends ne {HOLD VIN}} continue
+        if {![same $kind $model]} {
+            error "sizing: $name sits in the switch position on $gate but is a $kind, not a $model"
         }
+        lappend found $i
     }
-    if {[llength $found] != 1} {
-        error "sizing: hold_core holds [llength $found] lines named $name, expected exactly one"
+    if {[llength $found] == 0} {
+        error "sizing: hold_core holds no $model line with its gate on $gate and its drain and source on HOLD and VIN"
     }
-    return [lindex $found 0]
+    return $found
 }
 
-proc sizing::device_width {lines name} {
-    set line [lindex $lines [device_line $lines $name]]
-    if {![regexp -nocase {\sw\s*=\s*'?([-+0-9.eE]+)'?(\s|$)} $line -> width]
-        || ![string is double -strict $width]} {
-        error "sizing: the $name line has no numeric W= value"
+# Total width in um. W is the whole width of a line over its nf fingers, as
+# in the kit's BSIM4 models, so only m multiplies it.
+proc sizing::switch_width {lines type} {
+    set total 0.0
+    foreach index [switch_lines $lines $type] {
+        set line [lindex $lines $index]
+        set total [expr {$total + [parameter $line w] * [parameter $line m 1]}]
     }
-    return $width
+    return $total
 }
 
-proc sizing::device_model {lines name} {
-    set line [lindex $lines [device_line $lines $name]]
-    foreach word $line {
-        if {[regexp -nocase {^sky130_fd_pr__[np]fet_01v8\S*$} $word]} {
-            return [string tolower $word]
+# Scales W on every switch line to give a new total width. Literal ad, as,
+# pd and ps follow W; the kit's formulas use W and need nothing.
+proc sizing::set_switch_width {lines type width} {
+    set ratio [expr {double($width) / [switch_width $lines $type]}]
+    foreach index [switch_lines $lines $type] {
+        set line [lindex $lines $index]
+        foreach key {w ad as pd ps} {
+            if {![regexp -nocase "\\s$key\\s*=\\s*'?(\[-+0-9.eE\]+)'?(\\s|\$)" $line -> value]
+                || ![string is double -strict $value]} {
+                continue
+            }
+            set scaled [format %.6g [expr {$value * $ratio}]]
+            regsub -nocase "(\\s)$key\\s*=\\s*'?\[-+0-9.eE\]+'?(\\s|\$)" $line "\\1$key=$scaled\\2" line
         }
+        lset lines $index $line
     }
-    error "sizing: the $name line names no 01v8 transistor of the kit"
-}
-
-# Sets W= on one device line. Literal ad, as, pd and ps are scaled with W;
-# the kit's formulas use W and need nothing.
-proc sizing::set_width {lines name width} {
-    set index [device_line $lines $name]
-    set line  [lindex $lines $index]
-    set old   [device_width $lines $name]
-    set ratio [expr {double($width) / $old}]
-    regsub -nocase {(\s)w\s*=\s*'?[-+0-9.eE]+'?(\s|$)} $line "\\1w=$width\\2" line
-    foreach key {ad as pd ps} {
-        if {[regexp -nocase "\\s$key\\s*=\\s*(\[-+0-9.eE\]+)(\\s|\$)" $line -> value]
-            && [string is double -strict $value]} {
-            set scaled [expr {$value * $ratio}]
-            regsub -nocase "(\\s)$key\\s*=\\s*\[-+0-9.eE\]+(\\s|\$)" $line "\\1$key=$scaled\\2" line
-        }
-    }
-    lset lines $index $line
     return $lines
 }
 
-# Kit capacitors with a terminal on HOLD, as ngspice device paths.
-proc sizing::hold_capacitors {lines} {
+# ngspice path of the first switch finger
+proc sizing::switch_path {lines type} {
+    variable switch_model
+    set words [words [lindex $lines [lindex [switch_lines $lines $type] 0]]]
+    return "@m.xdut.[string tolower [lindex $words 0]].m[dict get $switch_model $type]"
+}
+
+# kit MIM capacitors between two nets, as ngspice paths
+proc sizing::mim_capacitors {lines net_a net_b} {
     lassign [core_range $lines] first last
+    set wanted [lsort [string toupper [list $net_a $net_b]]]
     set paths {}
     for {set i [expr {$first + 1}]} {$i < $last} {incr i} {
-        set words [lindex $lines $i]
+        set words [words [lindex $lines $i]]
         if {![regexp -nocase {^x} [lindex $words 0]]} continue
-        if {![regexp -nocase {sky130_fd_pr__cap_mim_m3_[12]} [lindex $words 3]]} continue
-        if {[string equal -nocase [lindex $words 1] HOLD] || [string equal -nocase [lindex $words 2] HOLD]} {
+        if {![regexp -nocase {^sky130_fd_pr__cap_mim_m3_[12]$} [lindex $words 3]]} continue
+        if {[lsort [string toupper [lrange $words 1 2]]] eq $wanted} {
             lappend paths "@c.xdut.[string tolower [lindex $words 0]].c1\[capacitance\]"
         }
     }
     if {[llength $paths] == 0} {
-        error "sizing: hold_core has no cap_mim capacitor on HOLD"
+        error "sizing: hold_core has no cap_mim capacitor between $net_a and $net_b"
     }
     return $paths
+}
+
+proc sizing::hold_capacitors {lines} {
+    return [mim_capacitors $lines HOLD VSS]
+}
+
+proc sizing::coupling_capacitors {lines} {
+    return [mim_capacitors $lines HOLD CP]
 }
 
 # ---------------------------------------------------------------- deck
@@ -154,10 +228,10 @@ proc sizing::deck {title header netlist lines} {
     variable source_ohm
     variable failing
 
-    set nmos "@m.xdut.[string tolower [lindex [lindex $lines [device_line $lines XMN]] 0]].m[device_model $lines XMN]"
-    set pmos "@m.xdut.[string tolower [lindex [lindex $lines [device_line $lines XMP]] 0]].m[device_model $lines XMP]"
-    set nmos_name [string range [lindex [split $nmos \[] 0] 1 end]
-    set pmos_name [string range [lindex [split $pmos \[] 0] 1 end]
+    set nmos [switch_path $lines n]
+    set pmos [switch_path $lines p]
+    set nmos_name [string range $nmos 1 end]
+    set pmos_name [string range $pmos 1 end]
 
     set t_bias   [expr {$hold_edge - 1e-9}]
     set t_read   [expr {$hold_edge + $read_delay}]
@@ -168,6 +242,7 @@ proc sizing::deck {title header netlist lines} {
     set t_fall   [expr {$hold_edge + $edge}]
 
     set ch_sum [join [hold_capacitors $lines] " + "]
+    set cc_sum [join [coupling_capacitors $lines] " + "]
 
     return [string map [list \
         @TITLE@ $title @HEADER@ $header @NETLIST@ $netlist \
@@ -175,18 +250,20 @@ proc sizing::deck {title header netlist lines} {
         @TTRACK@ $track_edge @TRISE@ $t_rise @THOLD@ $hold_edge @TFALL@ $t_fall \
         @RDRIVE@ $drive_ohm @RSOURCE@ $source_ohm @TBIAS@ $t_bias @TREAD@ $t_read \
         @TSTOP@ $t_stop @NMOS@ $nmos @PMOS@ $pmos @NMOSNAME@ $nmos_name \
-        @PMOSNAME@ $pmos_name @CH@ $ch_sum @FAIL@ $failing] {@TITLE@
+        @PMOSNAME@ $pmos_name @CH@ $ch_sum @CC@ $cc_sum @FAIL@ $failing] {@TITLE@
 * ----------------------------------------------------------------------------
 * sizing run: hold step of hold_core at the design point
 * ----------------------------------------------------------------------------
 .include "@HEADER@"
 .include "@NETLIST@"
 
-* device under test
-Xdut vin hold trk trkb dvdd 0 hold_core
+* device under test and its boost rail
+Xdut   vin hold trk trkb dvdd vb 0 hold_core
+Xboost vb avdd 0 boost_ref
 
-* supply and input
-Vdvdd dvdd 0 {vdd}
+* supplies and input
+Vdvdd   dvdd       0 {vdd}
+Vavdd   avdd       0 {avdd}
 Vsource vin_source 0 PWL(0 @VIN@ @TMOVE@ @VIN@ @TMOVED@ @VMOVED@)
 Rsource vin_source vin @RSOURCE@
 
@@ -201,13 +278,15 @@ Rtrkb trkb_source trkb @RDRIVE@
 .control
 set num_threads=1
 set numdgt=12
-save v(vin) v(hold) @NMOS@[vth] @PMOS@[vth] @NMOS@[l] @PMOS@[l]
+save v(vin) v(hold) v(vb) @NMOS@[vth] @PMOS@[vth] @NMOS@[l] @PMOS@[l]
 tran 50p @TSTOP@
 
 * hold step
-* meas keeps seven digits, so HOLD is taken relative to the design point
+* meas keeps seven digits, so HOLD is taken relative to the design point.
+* The two readings start at opposite failing values, so that a failed one
+* cannot cancel in the difference.
 let hold_rel = v(hold) - @VIN@
-let hold_before = @FAIL@
+let hold_before = -@FAIL@
 let hold_after = @FAIL@
 meas tran hold_before find hold_rel at=@THOLD@
 meas tran hold_after find hold_rel at=@TREAD@
@@ -227,6 +306,15 @@ let sz_vtp = vtp
 let sz_ln = ln
 let sz_lp = lp
 let sz_ch = @CH@
+let sz_cc = @CC@
+
+* boost rail, at the end of track and at the reading
+let vb_track = @FAIL@
+let vb_hold = @FAIL@
+meas tran vb_track find v(vb) at=@TBIAS@
+meas tran vb_hold find v(vb) at=@TREAD@
+let sz_vb_track = vb_track
+let sz_vb_hold = vb_hold
 
 * hold proof window
 let vin_min = @FAIL@
@@ -248,6 +336,9 @@ print sz_vtp
 print sz_ln
 print sz_lp
 print sz_ch
+print sz_cc
+print sz_vb_track
+print sz_vb_hold
 print sz_vin_min
 print sz_vin_max
 print sz_hold_min
@@ -269,7 +360,7 @@ echo "sz_end"
 # garbled or left at the failing value is an error.
 proc sizing::parse_results {text} {
     variable failing
-    set names {sz_step sz_vtn sz_vtp sz_ln sz_lp sz_ch
+    set names {sz_step sz_vtn sz_vtp sz_ln sz_lp sz_ch sz_cc sz_vb_track sz_vb_hold
                sz_vin_min sz_vin_max sz_hold_min sz_hold_max}
     set values {}
     set model {}
@@ -315,25 +406,45 @@ proc sizing::simulate {dir tag header lines} {
     puts -nonewline $channel [deck "sizing run $tag" $header $netlist $lines]
     close $channel
 
+    # ngspice runs in the run folder, so that the files it leaves land there
     set logfile [file join $dir sizing_$tag.log]
+    set here [pwd]
+    cd $dir
     set status [catch {exec ngspice -b $deckfile >& $logfile} message]
+    cd $here
     set channel [open $logfile r]
     set text [read $channel]
     close $channel
     if {$status} {
         error "sizing: ngspice failed on run $tag (see $logfile): [string range $message 0 200]"
     }
+    set failure {^\s*(error|fatal)\M|error:|simulation\(s\) aborted|interrupted due to error|timestep too small|singular matrix|no such command|is not a valid .* line, ignored|^\s*undefined parameter|unable to open input file|too (few|many) parameters for subcircuit}
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*error\M|timestep too small|singular matrix} $line]} {
+        if {[regexp -nocase $failure $line]} {
             error "sizing: ngspice reported a failure on run $tag (see $logfile): [string trim $line]"
         }
     }
     return [parse_results $text]
 }
 
+# One run at a total NMOS width, with its hold proven. The width that the
+# netlist holds after rounding is returned as wn_um.
+proc sizing::run_at {dir tag header lines wn_um} {
+    set run_lines [set_switch_width $lines n [format %.4g $wn_um]]
+    set run [simulate $dir $tag $header $run_lines]
+    holdcheck::require [list [dict get $run vin_min] [dict get $run vin_max]] \
+        [list [dict get $run hold_min] [dict get $run hold_max]]
+    dict set run wn_um [switch_width $run_lines n]
+    return $run
+}
+
 proc sizing::cox {run type} {
     set epsilon0 8.8541878128e-12
     return [expr {[dict get $run epsrox_$type] * $epsilon0 / [dict get $run toxe_$type]}]
+}
+
+proc sizing::mean {first second key} {
+    return [expr {([dict get $first $key] + [dict get $second $key]) / 2}]
 }
 
 # ---------------------------------------------------------------- main
@@ -359,14 +470,15 @@ proc sizing::main {} {
     }
     file mkdir $dir
 
-    # ngspice reads this file from the run folder
+    # ngspice start-up file
     set channel [open [file join $dir .spiceinit] w]
     puts $channel "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
     close $channel
 
     set lines [read_netlist $netlist]
-    set wp_um [device_width $lines XMP]
-    set wn_um [device_width $lines XMN]
+    require_cells $lines
+    set wp_um [switch_width $lines p]
+    set wn_um [switch_width $lines n]
 
     # preliminary runs
     set runs {}
@@ -374,54 +486,65 @@ proc sizing::main {} {
     set index 0
     foreach scale $run_scales {
         incr index
-        set wn_run [expr {max($min_width_um, $wn_um * $scale)}]
-        set run_lines [set_width $lines XMN [format %.4g $wn_run]]
-        set run [simulate $dir run$index $header $run_lines]
-        holdcheck::require [list [dict get $run vin_min] [dict get $run vin_max]] \
-            [list [dict get $run hold_min] [dict get $run hold_max]]
+        set run [run_at $dir run$index $header $lines [expr {max($min_width_um, $wn_um * $scale)}]]
         lappend results $run
         lappend runs [dict create wp [expr {$wp_um * 1e-6}] \
-                          wn [expr {[format %.4g $wn_run] * 1e-6}] step [dict get $run step]]
+                          wn [expr {[dict get $run wn_um] * 1e-6}] step [dict get $run step]]
     }
-
-    # device parameters, mean of the two runs
     lassign $results first second
+
+    # model parameters, mean of the two runs
+    # NGATE is bootstrapped to VIN + VB in track and falls to VSS, PGATE
+    # rises from VSS to DVDD, and CP rises from VSS to VB at the hold edge.
+    set vb_track [mean $first $second vb_track]
     set params [dict create \
         vin     $vin \
-        gate_n  [expr {$vin + $dvdd}] \
-        swing_n [expr {$vin + $dvdd}] \
+        gate_n  [expr {$vin + $vb_track}] \
+        swing_n [expr {$vin + $vb_track}] \
         gate_p  0.0 \
         swing_p $dvdd \
-        ch      [dict get $first ch] \
+        ch      [mean $first $second ch] \
+        cc      [mean $first $second cc] \
+        swing_c [mean $first $second vb_hold] \
         cox_n   [cox $first n] \
         cox_p   [cox $first p] \
-        vtn     [expr {([dict get $first vtn] + [dict get $second vtn]) / 2}] \
+        vtn     [mean $first $second vtn] \
         vtp     [expr {(abs([dict get $first vtp]) + abs([dict get $second vtp])) / 2}] \
-        l_n     [expr {([dict get $first ln] + [dict get $second ln]) / 2}] \
-        l_p     [expr {([dict get $first lp] + [dict get $second lp]) / 2}]]
+        l_n     [mean $first $second ln] \
+        l_p     [mean $first $second lp]]
 
+    # overlap fit and balance
     set overlap [balance::fit $params $runs]
     set params [dict merge $params $overlap]
     set wn_sized [expr {[balance::width $params [expr {$wp_um * 1e-6}]] * 1e6}]
 
+    # fit error at the drawn widths
+    set drawn [run_at $dir drawn $header $lines $wn_um]
+    set predicted [balance::step $params [expr {$wp_um * 1e-6}] [expr {[dict get $drawn wn_um] * 1e-6}]]
+    set fit_error [expr {abs($predicted - [dict get $drawn step])}]
+
     # check run at the sized width
     set checked 0
     if {$wn_sized >= $min_width_um} {
-        set check_lines [set_width $lines XMN [format %.4g $wn_sized]]
-        set check [simulate $dir check $header $check_lines]
-        holdcheck::require [list [dict get $check vin_min] [dict get $check vin_max]] \
-            [list [dict get $check hold_min] [dict get $check hold_max]]
+        set check [run_at $dir check $header $lines $wn_sized]
         set checked 1
     }
 
-    puts [format "vtn_v = %.5f"     [dict get $params vtn]]
-    puts [format "vtp_v = %.5f"     [dict get $params vtp]]
-    puts [format "ch_pf = %.5f"     [expr {[dict get $params ch] * 1e12}]]
-    puts [format "step1_mv = %.5f"  [expr {[dict get $first step] * 1e3}]]
-    puts [format "step2_mv = %.5f"  [expr {[dict get $second step] * 1e3}]]
-    puts [format "lov_n_um = %.5f"  [expr {[dict get $overlap lov_n] * 1e6}]]
-    puts [format "lov_p_um = %.5f"  [expr {[dict get $overlap lov_p] * 1e6}]]
-    puts [format "wn_um = %.4f"     $wn_sized]
+    puts [format "vtn_v = %.5f"         [dict get $params vtn]]
+    puts [format "vtp_v = %.5f"         [dict get $params vtp]]
+    puts [format "vb_v = %.5f"          $vb_track]
+    puts [format "ch_pf = %.5f"         [expr {[dict get $params ch] * 1e12}]]
+    puts [format "cc_ff = %.5f"         [expr {[dict get $params cc] * 1e15}]]
+    puts [format "offset_mv = %.5f"     [expr {[balance::offset $params] * 1e3}]]
+    puts [format "step1_mv = %.5f"      [expr {[dict get $first step] * 1e3}]]
+    puts [format "step2_mv = %.5f"      [expr {[dict get $second step] * 1e3}]]
+    puts [format "lov_n_um = %.5f"      [expr {[dict get $overlap lov_n] * 1e6}]]
+    puts [format "lov_p_um = %.5f"      [expr {[dict get $overlap lov_p] * 1e6}]]
+    puts [format "wp_um = %.4f"         $wp_um]
+    puts [format "wn_drawn_um = %.4f"   [dict get $drawn wn_um]]
+    puts [format "step_drawn_mv = %.5f" [expr {[dict get $drawn step] * 1e3}]]
+    puts [format "fit_error_mv = %.5f"  [expr {$fit_error * 1e3}]]
+    puts [format "wn_um = %.4f"         $wn_sized]
     if {$checked} {
         puts [format "step_sized_mv = %.5f" [expr {[dict get $check step] * 1e3}]]
     } else {

@@ -28,17 +28,23 @@ set design [dict create \
     vin 0.9 gate_n 2.7 swing_n 2.7 gate_p 0.0 swing_p 1.8 ch 0.98e-12 \
     lov_n 0.030e-6 lov_p 0.009e-6]
 
+# Design point with VB boost and a compensation capacitor from 0 to VB
+set compensated [dict merge $design [dict create \
+    gate_n 2.7 swing_n 2.7 cc 2.65e-15 swing_c 1.8 ch 1.017e-12 \
+    lov_n 0.041e-6 lov_p 0.013e-6]]
+
 # Hold step written out here, apart from the library. NMOS charge lowers
-# HOLD and PMOS charge raises it.
+# HOLD, and PMOS and compensation charge raise it.
 proc forward_step {params wp wn} {
     dict with params {}
     if {![info exists cox_n]} { set cox_n $cox; set cox_p $cox }
     if {![info exists gate_p]} { set gate_p 0.0 }
+    if {![info exists cc]} { set cc 0.0; set swing_c 0.0 }
     set over_n [expr {max(0.0, $gate_n - $vin - $vtn)}]
     set over_p [expr {max(0.0, $vin - $gate_p - abs($vtp))}]
     set charge_p [expr {$wp * $cox_p * (($l_p - 2*$lov_p) * $over_p / 2 + $lov_p * $swing_p)}]
     set charge_n [expr {$wn * $cox_n * (($l_n - 2*$lov_n) * $over_n / 2 + $lov_n * $swing_n)}]
-    return [expr {($charge_p - $charge_n) / $ch}]
+    return [expr {($charge_p - $charge_n + $cc * $swing_c) / $ch}]
 }
 
 proc within {value expected tolerance} {
@@ -145,17 +151,99 @@ test balance-2.9 {a missing device parameter fails} -body {
     balance::width [dict remove $example vtn] 5e-6
 } -returnCodes error -result {balance: parameter vtn is missing}
 
+# ---------------------------------------------------------------- compensation charge
+
+test balance-3.1 {offset k of the compensated design point} -body {
+    within [balance::offset $compensated] [expr {2.65e-15 * 1.8 / 1.017e-12}] 1e-12
+} -result 1
+
+test balance-3.2 {no compensation capacitor gives k = 0 and the worked example as before} -body {
+    list [balance::offset $example] [format %.3f [expr {[balance::width $example 5e-6] * 1e6}]]
+} -result {0.0 4.790}
+
+test balance-3.3 {coefficients and offset of the compensated design point} -body {
+    lassign [balance::coefficients $compensated] a b
+    set over_n [expr {2.7 - 0.9 - 0.88}]
+    set b_hand [expr {8.33e-3 / 1.017e-12 * ((0.15e-6 - 2*0.041e-6) * $over_n / 2 + 0.041e-6 * 2.7)}]
+    set a_hand [expr {8.17e-3 / 1.017e-12 * 0.013e-6 * 1.8}]
+    list [within $a $a_hand 1e-9] [within $b $b_hand 1e-9] \
+         [within [balance::offset $compensated] 4.69027e-3 1e-5]
+} -result {1 1 1}
+
+test balance-3.4 {library and written-out forward steps agree with k} -body {
+    list [within [balance::step $compensated 3e-6 4.6e-6] [forward_step $compensated 3e-6 4.6e-6] 1e-12] \
+         [within [balance::step $compensated 3e-6 0.0] [forward_step $compensated 3e-6 0.0] 1e-12]
+} -result {1 1}
+
+test balance-3.5 {overlaps recovered within 0.1 % with k, runs in either order} -body {
+    set one [fit_from_forward $compensated {3e-6 3.45e-6 3e-6 5.75e-6}]
+    set two [fit_from_forward $compensated {3e-6 5.75e-6 3e-6 3.45e-6}]
+    list [within [dict get $one lov_n] 0.041e-6 0.001] [within [dict get $one lov_p] 0.013e-6 0.001] \
+         [within [dict get $two lov_n] 0.041e-6 0.001] [within [dict get $two lov_p] 0.013e-6 0.001]
+} -result {1 1 1 1}
+
+test balance-3.6 {width with k nulls the forward step} -body {
+    set fit [fit_from_forward $compensated {3e-6 3.45e-6 3e-6 5.75e-6}]
+    set wn [balance::width [dict merge $compensated $fit] 3e-6]
+    list [expr {abs([forward_step $compensated 3e-6 $wn]) < 1e-9}] [expr {$wn > 3.45e-6 && $wn < 5.75e-6}]
+} -result {1 1}
+
+test balance-3.7 {width with k is (a Wp + k) / b, not (b Wp + k) / a} -body {
+    lassign [balance::coefficients $compensated] a b
+    set k [balance::offset $compensated]
+    set wn [balance::width $compensated 3e-6]
+    list [within $wn [expr {($a * 3e-6 + $k) / $b}] 1e-12] \
+         [within $wn [expr {($b * 3e-6 + $k) / $a}] 0.01]
+} -result {1 0}
+
+test balance-3.8 {k moves the fitted overlaps if it is left out} -body {
+    set runs {}
+    foreach wn {3.45e-6 5.75e-6} {
+        lappend runs [dict create wp 3e-6 wn $wn step [forward_step $compensated 3e-6 $wn]]
+    }
+    set fit [balance::fit [dict remove $compensated lov_n lov_p cc swing_c] $runs]
+    within [dict get $fit lov_p] 0.013e-6 0.1
+} -result 0
+
+test balance-3.9 {a compensation capacitor without its swing fails} -body {
+    balance::width [dict remove $compensated swing_c] 3e-6
+} -returnCodes error -result {balance: parameter swing_c is missing}
+
+test balance-3.10 {a swing without its compensation capacitor fails} -body {
+    balance::fit [dict remove $compensated cc lov_n lov_p] \
+        [list [dict create wp 3e-6 wn 3e-6 step 1e-4] [dict create wp 3e-6 wn 6e-6 step -1e-3]]
+} -returnCodes error -result {balance: parameter cc is missing}
+
+test balance-3.11 {a garbled compensation capacitor fails} -body {
+    balance::step [dict replace $compensated cc 2.65f] 3e-6 4.6e-6
+} -returnCodes error -result {balance: parameter cc is not a number: "2.65f"}
+
+test balance-3.12 {a negative compensation capacitor fails} -body {
+    balance::width [dict replace $compensated cc -2.65e-15] 3e-6
+} -returnCodes error -match glob -result {*must not be negative*}
+
 # ---------------------------------------------------------------- netlist
 
 set cells {* cells
-.subckt hold_core VIN HOLD TRK TRKB DVDD VSS
+.subckt hold_core VIN HOLD TRK TRKB DVDD VB VSS
 XMN HOLD NGATE VIN VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29'
 + as=0.435 pd=3.58 ps=3.58 m=1
-XMP HOLD PGATE VIN DVDD sky130_fd_pr__pfet_01v8 L=0.15 W=5 nf=1 ad='W * 0.29' as='W * 0.29'
+XMP HOLD PGATE VIN DVDD sky130_fd_pr__pfet_01v8 L=0.15 W=5 nf=2 ad='W * 0.29' as='W * 0.29'
 XMND VIN VSS VIN VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 nf=1
 XC1 HOLD VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
+XCC HOLD CP sky130_fd_pr__cap_mim_m3_1 W=1 L=1 MF=1 m=1
+XMB4 BOT NGATE BMID VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1
+CCNG NGATE HOLD 0.05f m=1
+.ends
+
+* rail for parsing only, never simulated
+.subckt boost_ref VB AVDD VSS
+R0 AVDD VB 100k
+R1 VB VSS 120k
 .ends
 }
+
+set extracted [file join $root tests cases hold_core_extracted.spice]
 
 proc netlist_file {text} {
     set path [makeFile {} cells.spice]
@@ -165,35 +253,127 @@ proc netlist_file {text} {
     return $path
 }
 
-test netlist-1.1 {widths read from the XMN and XMP lines} -body {
-    set lines [sizing::read_netlist [netlist_file $cells]]
-    list [sizing::device_width $lines XMN] [sizing::device_width $lines XMP]
-} -result {1.5 5}
+proc cells_with {changes} {
+    sizing::read_netlist [netlist_file [string map $changes $::cells]]
+}
 
-test netlist-1.2 {new width on XMN only, literal junctions scaled} -body {
+# Indices of the lines that differ between two versions of a netlist.
+proc changed {before after} {
+    set found {}
+    for {set i 0} {$i < max([llength $before], [llength $after])} {incr i} {
+        if {[lindex $before $i] ne [lindex $after $i]} {
+            lappend found $i
+        }
+    }
+    return $found
+}
+
+test netlist-1.1 {switch widths from the schematic lines, W whole over nf} -body {
     set lines [sizing::read_netlist [netlist_file $cells]]
-    set lines [sizing::set_width $lines XMN 3]
-    set xmn [lindex $lines [sizing::device_line $lines XMN]]
-    list [sizing::device_width $lines XMN] [sizing::device_width $lines XMP] \
+    list [sizing::switch_width $lines n] [sizing::switch_width $lines p]
+} -result {1.5 5.0}
+
+test netlist-1.2 {new NMOS width, literal junctions scaled, other lines kept} -body {
+    set lines [sizing::read_netlist [netlist_file $cells]]
+    set wider [sizing::set_switch_width $lines n 3]
+    set xmn [lindex $wider [sizing::switch_lines $wider n]]
+    list [sizing::switch_width $wider n] [sizing::switch_width $wider p] \
          [regexp {as=0.87 } $xmn] [regexp {pd=7.16 } $xmn] [regexp {W/nf} $xmn] \
-         [regexp {w=1.5 } [lindex $lines [sizing::device_line $lines XMND]]]
-} -result {3 5 1 1 1 1}
+         [expr {[changed $lines $wider] eq [sizing::switch_lines $lines n]}]
+} -result {3.0 5.0 1 1 1 1}
 
-test netlist-1.3 {hold capacitor found on HOLD} -body {
+test netlist-1.3 {hold capacitor is the MIM between HOLD and VSS only} -body {
     sizing::hold_capacitors [sizing::read_netlist [netlist_file $cells]]
 } -result {{@c.xdut.xc1.c1[capacitance]}}
 
-test netlist-1.4 {missing switch device fails} -body {
-    sizing::device_width [sizing::read_netlist [netlist_file [string map {XMP XMQ} $cells]]] XMP
-} -returnCodes error -match glob -result {*0 lines named XMP*}
+test netlist-1.4 {compensation capacitor is the MIM between HOLD and CP} -body {
+    sizing::coupling_capacitors [sizing::read_netlist [netlist_file $cells]]
+} -result {{@c.xdut.xcc.c1[capacitance]}}
 
-test netlist-1.5 {missing hold_core fails} -body {
-    sizing::device_width [sizing::read_netlist [netlist_file [string map {hold_core other} $cells]]] XMN
+test netlist-1.5 {missing switch device fails} -body {
+    sizing::switch_width [cells_with {{HOLD PGATE} {HOLD PBOOT}}] p
+} -returnCodes error -match glob -result {*no sky130_fd_pr__pfet_01v8 line with its gate on PGATE*}
+
+test netlist-1.6 {missing hold_core fails} -body {
+    sizing::switch_width [cells_with {hold_core other}] n
 } -returnCodes error -match glob -result {*no complete subcircuit hold_core*}
 
-test netlist-1.6 {missing netlist file fails} -body {
+test netlist-1.7 {missing netlist file fails} -body {
     sizing::read_netlist /nonexistent/cells.spice
 } -returnCodes error -match glob -result {*missing or unreadable*}
+
+test netlist-1.8 {missing compensation capacitor fails} -body {
+    sizing::coupling_capacitors [cells_with {{XCC HOLD CP} {XCC CP VSS}}]
+} -returnCodes error -match glob -result {*no cap_mim capacitor between HOLD and CP*}
+
+test netlist-1.9 {a netlist without boost_ref fails} -body {
+    sizing::require_cells [cells_with {boost_ref other_rail}]
+} -returnCodes error -match glob -result {sizing: the netlist holds no subcircuit boost_ref*}
+
+test netlist-1.10 {hold_core with its former six ports fails} -body {
+    sizing::require_cells [cells_with {{DVDD VB VSS} {DVDD VSS}}]
+} -returnCodes error -result {sizing: hold_core has the ports "VIN HOLD TRK TRKB DVDD VSS", expected "VIN HOLD TRK TRKB DVDD VB VSS"}
+
+test netlist-1.11 {m multiplies the width and nf does not} -body {
+    list [sizing::switch_width [cells_with {{ps=3.58 m=1} {ps=3.58 m=2}}] n] \
+         [sizing::switch_width [cells_with {{w=1.5 nf=1 ad} {w=1.5 nf=3 ad}}] n]
+} -result {3.0 1.5}
+
+test netlist-1.12 {a W that is not a number fails} -body {
+    sizing::switch_width [cells_with {{w=1.5 nf=1 ad} {w='wn' nf=1 ad}}] n
+} -returnCodes error -match glob -result {*has a w= that is not a number*}
+
+test netlist-1.13 {another model in the switch position fails} -body {
+    sizing::switch_width [cells_with {{VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 nf=1 ad} {VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1.5 nf=1 ad}}] n
+} -returnCodes error -match glob -result {*XMN sits in the switch position on NGATE but is a sky130_fd_pr__nfet_01v8_lvt*}
+
+test netlist-1.14 {the bench cells with their port orders pass} -body {
+    sizing::require_cells [sizing::read_netlist [netlist_file $cells]]
+} -result {}
+
+# ---------------------------------------------------------------- extracted netlist
+
+test extracted-1.1 {finger lines found by connectivity and summed, dummies left out} -body {
+    set lines [sizing::read_netlist $extracted]
+    set names {}
+    foreach type {n p} {
+        foreach index [sizing::switch_lines $lines $type] {
+            lappend names [lindex [sizing::words [lindex $lines $index]] 0]
+        }
+    }
+    list $names [sizing::switch_width $lines n] [sizing::switch_width $lines p]
+} -result {{X0 X3 X5 X6} 4.6 3.0}
+
+test extracted-1.2 {new NMOS width scales both fingers and keeps every other line} -body {
+    set lines [sizing::read_netlist $extracted]
+    set wider [sizing::set_switch_width $lines n 6.9]
+    set first [lindex $wider [lindex [sizing::switch_lines $wider n] 0]]
+    list [sizing::switch_width $wider n] [sizing::switch_width $wider p] \
+         [regexp { ad=0.585 pd=4.0875 as=0.585 ps=4.0875 w=3.45 l=0.15$} $first] \
+         [expr {[changed $lines $wider] eq [sizing::switch_lines $lines n]}]
+} -result {6.9 3.0 1 1}
+
+test extracted-1.3 {hold and compensation capacitors are MIMs, never parasitic C lines} -body {
+    set lines [sizing::read_netlist $extracted]
+    concat [sizing::hold_capacitors $lines] [sizing::coupling_capacitors $lines]
+} -result {{@c.xdut.x8.c1[capacitance]} {@c.xdut.x9.c1[capacitance]}}
+
+test extracted-1.4 {deck probes the first finger of each switch and makes VB} -body {
+    set text [sizing::deck title /run/header.spice /run/cells.spice [sizing::read_netlist $extracted]]
+    list [regexp {@m\.xdut\.x0\.msky130_fd_pr__nfet_01v8\[vth\]} $text] \
+         [regexp {@m\.xdut\.x5\.msky130_fd_pr__pfet_01v8\[vth\]} $text] \
+         [regexp {\nXdut +vin hold trk trkb dvdd vb 0 hold_core\n} $text] \
+         [regexp {\nXboost +vb avdd 0 boost_ref\n} $text] \
+         [regexp {\nVavdd +avdd +0 \{avdd\}\n} $text] \
+         [regexp {\nlet sz_ch = @c\.xdut\.x8\.c1\[capacitance\]\n} $text] \
+         [regexp {\nlet sz_cc = @c\.xdut\.x9\.c1\[capacitance\]\n} $text]
+} -result {1 1 1 1 1 1 1}
+
+test extracted-1.5 {a dummy gated by NGATE on the VIN diffusion alone never matches} -body {
+    set lines [sizing::read_netlist $extracted]
+    set lines [linsert $lines 6 {X11 VIN ngate VIN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15}]
+    llength [sizing::switch_lines $lines n]
+} -result 2
 
 # ---------------------------------------------------------------- results
 
@@ -205,6 +385,9 @@ sz_vtp = 9.338755000000e-01
 sz_ln = 1.500000000000e-07
 sz_lp = 1.500000000000e-07
 sz_ch = 9.812450000000e-13
+sz_cc = 2.645000000000e-15
+sz_vb_track = 1.792100000000e+00
+sz_vb_hold = 1.788400000000e+00
 sz_vin_min = 9.000000000000e-01
 sz_vin_max = 1.100000000000e+00
 sz_hold_min = -3.311000000000e-04
@@ -224,8 +407,9 @@ sz_end
 
 test results-1.1 {a complete log is read} -body {
     set run [sizing::parse_results $log]
-    list [dict get $run step] [dict get $run toxe_p] [format %.4e [sizing::cox $run n]]
-} -result {-3.31200000000e-04 4.23e-09 8.3248e-03}
+    list [dict get $run step] [dict get $run toxe_p] [format %.4e [sizing::cox $run n]] \
+         [dict get $run cc] [dict get $run vb_track] [dict get $run vb_hold]
+} -result {-3.31200000000e-04 4.23e-09 8.3248e-03 2.645000000000e-15 1.792100000000e+00 1.788400000000e+00}
 
 test results-1.2 {a missing result fails} -body {
     sizing::parse_results [regsub {sz_ch = \S+\n} $log {}]
@@ -247,10 +431,25 @@ test results-1.6 {an empty log fails} -body {
     sizing::parse_results {}
 } -returnCodes error -result {sizing: the simulation gave no result sz_step}
 
+test results-1.7 {a missing compensation capacitance fails} -body {
+    sizing::parse_results [regsub {sz_cc = \S+\n} $log {}]
+} -returnCodes error -result {sizing: the simulation gave no result sz_cc}
+
+test results-1.8 {a garbled boost rail fails} -body {
+    sizing::parse_results [regsub {sz_vb_hold = \S+} $log {sz_vb_hold = nan}]
+} -returnCodes error -match glob -result {*sz_vb_hold is not a number*}
+
+test results-1.9 {both hold readings failed still fail the step} -body {
+    sizing::parse_results [regsub {sz_step = \S+} $log {sz_step = 2.000000000000e+09}]
+} -returnCodes error -match glob -result {*measure behind sz_step failed*}
+
 # ---------------------------------------------------------------- bench
 
 # A stand-in ngspice on PATH writes a log with one result missing, or exits 1.
-proc run_bench {fake} {
+proc run_bench {fake {cells {}}} {
+    if {$cells eq {}} {
+        set cells $::cells
+    }
     set folder [makeDirectory bench]
     set bin [file join $folder bin]
     file mkdir $bin
@@ -262,7 +461,7 @@ proc run_bench {fake} {
     set header [file join $folder header.spice]
     close [open $header w]
     set settings [list PATH "$bin:$::env(PATH)" SIGNOFF_DIR [file join $folder run] \
-                      SIGNOFF_HEADER $header SIGNOFF_NETLIST [netlist_file $::cells] SIGNOFF_VDD 1.8]
+                      SIGNOFF_HEADER $header SIGNOFF_NETLIST [netlist_file $cells] SIGNOFF_VDD 1.8]
     return [run_script $settings {}]
 }
 
@@ -280,6 +479,40 @@ proc run_script {settings removed} {
     return [list $status [string trim $output]]
 }
 
+# A stand-in ngspice whose step is 0.4 mV - 0.2 mV/um Wn + curve (Wn - 1.5 um)^2,
+# with Wn read from the run's own netlist, so the zero crossing of the line
+# is 2 um and the fit error at the drawn 1.5 um is curve (0.375 um)^2.
+proc fake_simulator {curve} {
+    set script [makeFile [string map [list @CURVE@ $curve] {
+        set channel [open [lindex $argv end] r]
+        set deck [read $channel]
+        close $channel
+        regexp {\.include "([^"]*cells_[^"]*)"} $deck -> netlist
+        set channel [open $netlist r]
+        set cells [read $channel]
+        close $channel
+        regexp -line {^XMN .*\sw=(\S+)} $cells -> wn
+        set step [expr {4e-4 - 2e-4 * $wn + @CURVE@ * ($wn - 1.5) ** 2}]
+        foreach {name value} [list step $step vtn 0.88 vtp -0.93 ln 1.5e-7 lp 1.5e-7 \
+                                  ch 1.017e-12 cc 2.65e-15 vb_track 1.8 vb_hold 1.8 \
+                                  vin_min 0.9 vin_max 1.1 hold_min $step hold_max $step] {
+            puts "sz_$name = $value"
+        }
+        foreach model {n p} {
+            puts "sz_model $model\n toxe 4.1e-09\n epsrox 3.9"
+        }
+        puts "sz_end"
+    }] simulator.tcl]
+    return "exec [info nameofexecutable] $script \"\$@\""
+}
+
+proc figure {output name} {
+    if {![regexp -line "^$name = (\\S+)$" $output -> value]} {
+        return "no $name"
+    }
+    return $value
+}
+
 test bench-1.1 {a failing simulation makes the bench exit non-zero} -body {
     run_bench {echo "Error: simulation interrupted"; exit 1}
 } -match glob -result {1 {sizing: ngspice failed on run run1*}}
@@ -291,6 +524,26 @@ test bench-1.2 {a missing result makes the bench exit non-zero} -body {
 test bench-1.3 {a run outside signoff fails} -body {
     run_script {} {SIGNOFF_DIR}
 } -match glob -result {1 {sizing: SIGNOFF_DIR is not set (run the bench through signoff)*}}
+
+test bench-1.4 {an ngspice error in a log that exits 0 fails the bench} -body {
+    run_bench {echo "Too few parameters for subcircuit type \"hold_core\" (instance: xxdut)"; exit 0}
+} -match glob -result {1 {sizing: ngspice reported a failure on run run1*}}
+
+test bench-1.5 {a netlist without boost_ref fails before any run} -body {
+    run_bench {exit 1} [string map {boost_ref other_rail} $cells]
+} -match glob -result {1 {sizing: the netlist holds no subcircuit boost_ref*}}
+
+test bench-1.6 {a linear step gives its zero crossing and no fit error} -body {
+    lassign [run_bench [fake_simulator 0.0]] status output
+    list $status [figure $output wn_um] [figure $output wn_drawn_um] [figure $output fit_error_mv] \
+         [figure $output step_drawn_mv] [expr {abs([figure $output step_sized_mv]) < 1e-4}]
+} -result {0 2.0000 1.5000 0.00000 0.10000 1}
+
+test bench-1.7 {the fit error is the step's departure from the fitted line at the drawn width} -body {
+    lassign [run_bench [fake_simulator 1e-3]] status output
+    list $status [expr {abs([figure $output fit_error_mv] - 0.140625) < 2e-5}] \
+         [regexp -line {^lov_n_um = \S+$} $output] [regexp -line {^lov_p_um = \S+$} $output]
+} -result {0 1 1 1}
 
 # ---------------------------------------------------------------- summary
 
