@@ -35,6 +35,29 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -s sequencer_cosim -o $@ $<
 
+# ---------------------------------------------------------------- layout
+
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout layout-png
+
+layout: build/layout/hold_core.gds build/layout/hold_core_schematic.spice
+
+build/layout/hold_core.gds: layout/hold_core.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	$(MAGIC) layout/hold_core.tcl </dev/null
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+
+# LVS compares the drawing with the core's schematic less the estimated
+# wire loads that the drawing replaces
+build/layout/hold_core_schematic.spice: build/netlist/hold_core.spice
+	@mkdir -p build/layout
+	grep -vE '^(CPTOP|CPBOT|CPNG|CPPG|CCNG|CCPG) ' $< > $@
+
+layout-png: layout
+	PDK_ROOT=$(PDK_ROOT) tclsh layout/hold_core_png.tcl
+
 # ---------------------------------------------------------------- checks
 
 # Every suite runs even when one fails, then every configuration is signed
@@ -55,7 +78,7 @@ unit:
 	echo "suites: $$passed passed, $$failed failed"; \
 	[ $$failed -eq 0 ]
 
-signoff: netlist rtl
+signoff: netlist rtl layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
