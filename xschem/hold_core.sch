@@ -11,127 +11,249 @@ C {devices/iopin.sym} -80 -350 0 0 {name=p2 lab=HOLD}
 C {devices/iopin.sym} -80 -320 0 0 {name=p3 lab=TRK}
 C {devices/iopin.sym} -80 -290 0 0 {name=p4 lab=TRKB}
 C {devices/iopin.sym} -80 -260 0 0 {name=p5 lab=DVDD}
-C {devices/iopin.sym} -80 -230 0 0 {name=p6 lab=VSS}
+C {devices/iopin.sym} -80 -230 0 0 {name=p6 lab=VB}
+C {devices/iopin.sym} -80 -200 0 0 {name=p7 lab=VSS}
 
 T {switch pair} 380 -320 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=MP W=11.7 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=MP W=3 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 -200 0 0 {name=l1 lab=PGATE}
 C {devices/lab_pin.sym} 420 -230 0 1 {name=l2 lab=VIN}
 C {devices/lab_pin.sym} 420 -170 0 1 {name=l3 lab=HOLD}
 C {devices/lab_pin.sym} 420 -200 0 1 {name=l4 lab=DVDD}
-T {W 11.7 um: sets the balance at 0.9 V; standard VT
-because the low-VT device spread the step by 4 mV
-over the skew corners and leaked at fs_hot} 460 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MN W=1.82 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W 3 um: its channel charge switches on near 0.9 V,
+so a wider PMOS bends the step curve and spreads it
+over temperature. CC carries the rest of the balance} 460 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MN W=4.6 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l5 lab=NGATE}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=l6 lab=HOLD}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l7 lab=VIN}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l8 lab=VSS}
-T {W 1.82 um: where the sizing bench steps at sf_cold and
-fs_hot are equal and opposite for Wp 11.7 um, which centres
-the corners (Algorithm 1 alone gives 1.59 um at typical)} 460 -40 0 0 0.2 0.2 {}
+T {W 4.6 um: balances MP and CC at 0.9 V (sizing
+bench); tau at most 0.5 ns over the span} 460 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -100 0 0 {name=CC model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 700 -130 0 1 {name=l9 lab=HOLD}
+C {devices/lab_pin.sym} 700 -70 0 1 {name=l10 lab=CP}
+T {1 x 1 um, the smallest MIM. CP swings 0 to VB at
+the hold edge, so its charge does not follow DVDD} 740 -110 0 0 0.2 0.2 {}
 
 T {row-end dummies, off, on the VIN diffusion} 900 -320 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -200 0 0 {name=MPD1 W=5.85 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 880 -200 0 0 {name=l9 lab=DVDD}
-C {devices/lab_pin.sym} 920 -230 0 1 {name=l10 lab=VIN}
-C {devices/lab_pin.sym} 920 -170 0 1 {name=l11 lab=VIN}
-C {devices/lab_pin.sym} 920 -200 0 1 {name=l12 lab=DVDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1150 -200 0 0 {name=MPD2 W=5.85 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1130 -200 0 0 {name=l13 lab=DVDD}
-C {devices/lab_pin.sym} 1170 -230 0 1 {name=l14 lab=VIN}
-C {devices/lab_pin.sym} 1170 -170 0 1 {name=l15 lab=VIN}
-C {devices/lab_pin.sym} 1170 -200 0 1 {name=l16 lab=DVDD}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -200 0 0 {name=MPD1 W=1.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 880 -200 0 0 {name=l11 lab=DVDD}
+C {devices/lab_pin.sym} 920 -230 0 1 {name=l12 lab=VIN}
+C {devices/lab_pin.sym} 920 -170 0 1 {name=l13 lab=VIN}
+C {devices/lab_pin.sym} 920 -200 0 1 {name=l14 lab=DVDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1150 -200 0 0 {name=MPD2 W=1.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1130 -200 0 0 {name=l15 lab=DVDD}
+C {devices/lab_pin.sym} 1170 -230 0 1 {name=l16 lab=VIN}
+C {devices/lab_pin.sym} 1170 -170 0 1 {name=l17 lab=VIN}
+C {devices/lab_pin.sym} 1170 -200 0 1 {name=l18 lab=DVDD}
 T {one finger of MP each} 1210 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=MND1 W=0.91 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 880 0 0 0 {name=l17 lab=VSS}
-C {devices/lab_pin.sym} 920 -30 0 1 {name=l18 lab=VIN}
-C {devices/lab_pin.sym} 920 30 0 1 {name=l19 lab=VIN}
-C {devices/lab_pin.sym} 920 0 0 1 {name=l20 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1150 0 0 0 {name=MND2 W=0.91 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1130 0 0 0 {name=l21 lab=VSS}
-C {devices/lab_pin.sym} 1170 -30 0 1 {name=l22 lab=VIN}
-C {devices/lab_pin.sym} 1170 30 0 1 {name=l23 lab=VIN}
-C {devices/lab_pin.sym} 1170 0 0 1 {name=l24 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=MND1 W=2.3 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 880 0 0 0 {name=l19 lab=VSS}
+C {devices/lab_pin.sym} 920 -30 0 1 {name=l20 lab=VIN}
+C {devices/lab_pin.sym} 920 30 0 1 {name=l21 lab=VIN}
+C {devices/lab_pin.sym} 920 0 0 1 {name=l22 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1150 0 0 0 {name=MND2 W=2.3 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1130 0 0 0 {name=l23 lab=VSS}
+C {devices/lab_pin.sym} 1170 -30 0 1 {name=l24 lab=VIN}
+C {devices/lab_pin.sym} 1170 30 0 1 {name=l25 lab=VIN}
+C {devices/lab_pin.sym} 1170 0 0 1 {name=l26 lab=VSS}
 T {one finger of MN each} 1210 -10 0 0 0.2 0.2 {}
 
 T {hold capacitor} 380 170 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 250 0 0 {name=CH model=cap_mim_m3_1 W=22.4 L=22.4 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 400 220 0 1 {name=l25 lab=HOLD}
-C {devices/lab_pin.sym} 400 280 0 1 {name=l26 lab=VSS}
+C {devices/lab_pin.sym} 400 220 0 1 {name=l27 lab=HOLD}
+C {devices/lab_pin.sym} 400 280 0 1 {name=l28 lab=VSS}
 T {22.4 x 22.4 um: 1 pF, top plate on HOLD} 440 240 0 0 0.2 0.2 {}
 
 T {NMOS gate bootstrap} -20 400 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=MB1 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -20 500 0 0 {name=l27 lab=TRKB}
-C {devices/lab_pin.sym} 20 470 0 1 {name=l28 lab=BOT}
-C {devices/lab_pin.sym} 20 530 0 1 {name=l29 lab=VSS}
-C {devices/lab_pin.sym} 20 500 0 1 {name=l30 lab=VSS}
-T {recharges CB in 250 ns} -40 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 500 0 0 {name=CB model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 470 0 1 {name=l29 lab=TOP}
+C {devices/lab_pin.sym} 0 530 0 1 {name=l30 lab=BOT}
+T {200 fF: 15 times the NGATE load} 40 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 250 500 0 0 {name=MB2 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 230 500 0 0 {name=l31 lab=NGATE}
 C {devices/lab_pin.sym} 270 470 0 1 {name=l32 lab=TOP}
-C {devices/lab_pin.sym} 270 530 0 1 {name=l33 lab=DVDD}
+C {devices/lab_pin.sym} 270 530 0 1 {name=l33 lab=VB}
 C {devices/lab_pin.sym} 270 500 0 1 {name=l34 lab=TOP}
-T {recharges CB; well on TOP. L 0.5 um: at 0.15 um its
-off current drained NGATE by 80 mV/us at fs_hot} 210 560 0 0 0.2 0.2 {}
+T {recharges CB from VB in hold; well on TOP.
+L 0.5 um: at 0.15 um its off current drained
+NGATE by 80 mV/us at fs_hot} 210 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 500 0 0 {name=MB3 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 480 500 0 0 {name=l35 lab=PBOOT}
 C {devices/lab_pin.sym} 520 470 0 1 {name=l36 lab=TOP}
 C {devices/lab_pin.sym} 520 530 0 1 {name=l37 lab=NGATE}
 C {devices/lab_pin.sym} 520 500 0 1 {name=l38 lab=TOP}
 T {raises NGATE in about 1 ns} 460 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 750 500 0 0 {name=MB4 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 750 500 0 0 {name=MB4 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 730 500 0 0 {name=l39 lab=NGATE}
 C {devices/lab_pin.sym} 770 470 0 1 {name=l40 lab=BOT}
-C {devices/lab_pin.sym} 770 530 0 1 {name=l41 lab=VIN}
+C {devices/lab_pin.sym} 770 530 0 1 {name=l41 lab=BMID}
 C {devices/lab_pin.sym} 770 500 0 1 {name=l42 lab=VSS}
-T {lifts BOT to VIN} 720 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 500 0 0 {name=MB5 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 980 500 0 0 {name=l43 lab=NGATE}
-C {devices/lab_pin.sym} 1020 470 0 1 {name=l44 lab=PBOOT}
-C {devices/lab_pin.sym} 1020 530 0 1 {name=l45 lab=BOT}
+T {lifts BOT only once NGATE is up} 710 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 500 0 0 {name=MB4N W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 980 500 0 0 {name=l43 lab=TRK}
+C {devices/lab_pin.sym} 1020 470 0 1 {name=l44 lab=BMID}
+C {devices/lab_pin.sym} 1020 530 0 1 {name=l45 lab=VIN}
 C {devices/lab_pin.sym} 1020 500 0 1 {name=l46 lab=VSS}
-T {minimum: holds PBOOT on BOT} 960 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1250 500 0 0 {name=MB6 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1230 500 0 0 {name=l47 lab=TRK}
-C {devices/lab_pin.sym} 1270 470 0 1 {name=l48 lab=DVDD}
-C {devices/lab_pin.sym} 1270 530 0 1 {name=l49 lab=PBOOT}
+C {sky130_fd_pr/pfet_01v8.sym} 1250 500 0 0 {name=MB4P W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1230 500 0 0 {name=l47 lab=TRKB}
+C {devices/lab_pin.sym} 1270 470 0 1 {name=l48 lab=VIN}
+C {devices/lab_pin.sym} 1270 530 0 1 {name=l49 lab=BMID}
 C {devices/lab_pin.sym} 1270 500 0 1 {name=l50 lab=DVDD}
-T {minimum: turns MB3 off in hold} 1210 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 500 0 0 {name=MB7 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1480 500 0 0 {name=l51 lab=TRK}
-C {devices/lab_pin.sym} 1520 470 0 1 {name=l52 lab=PBOOT}
-C {devices/lab_pin.sym} 1520 530 0 1 {name=l53 lab=BOT}
+T {input gate of the bottom plate: opens at the
+driver's hold edge, before MB1 grounds BOT} 1210 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 500 0 0 {name=MB10 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1480 500 0 0 {name=l51 lab=XB}
+C {devices/lab_pin.sym} 1520 470 0 1 {name=l52 lab=BMID}
+C {devices/lab_pin.sym} 1520 530 0 1 {name=l53 lab=VSS}
 C {devices/lab_pin.sym} 1520 500 0 1 {name=l54 lab=VSS}
-T {minimum: starts MB3 before NGATE rises} 1460 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MB8 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -20 800 0 0 {name=l55 lab=DVDD}
-C {devices/lab_pin.sym} 20 770 0 1 {name=l56 lab=NGATE}
-C {devices/lab_pin.sym} 20 830 0 1 {name=l57 lab=NCAS}
-C {devices/lab_pin.sym} 20 800 0 1 {name=l58 lab=VSS}
-T {cascode: keeps MB9 below DVDD} -40 860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 250 800 0 0 {name=MB9 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 230 800 0 0 {name=l59 lab=TRKB}
-C {devices/lab_pin.sym} 270 770 0 1 {name=l60 lab=NCAS}
-C {devices/lab_pin.sym} 270 830 0 1 {name=l61 lab=VSS}
-C {devices/lab_pin.sym} 270 800 0 1 {name=l62 lab=VSS}
-T {NMOS turn-off edge, matched to MIP} 210 860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 800 0 0 {name=CB model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 500 770 0 1 {name=l63 lab=TOP}
-C {devices/lab_pin.sym} 500 830 0 1 {name=l64 lab=BOT}
-T {200 fF: ten times the NGATE load} 540 790 0 0 0.2 0.2 {}
+T {minimum: BMID would float in hold} 1460 560 0 0 0.2 0.2 {}
 
-T {PMOS gate inverter} 730 700 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 800 0 0 {name=MIP W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 780 800 0 0 {name=l65 lab=TRK}
-C {devices/lab_pin.sym} 820 770 0 1 {name=l66 lab=DVDD}
-C {devices/lab_pin.sym} 820 830 0 1 {name=l67 lab=PGATE}
-C {devices/lab_pin.sym} 820 800 0 1 {name=l68 lab=DVDD}
-T {PMOS turn-off edge, matched to MB9} 760 860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1050 800 0 0 {name=MIN W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1030 800 0 0 {name=l69 lab=TRK}
-C {devices/lab_pin.sym} 1070 770 0 1 {name=l70 lab=PGATE}
-C {devices/lab_pin.sym} 1070 830 0 1 {name=l71 lab=VSS}
-C {devices/lab_pin.sym} 1070 800 0 1 {name=l72 lab=VSS}
-T {turns MP on at the start of track} 1010 860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MB1 W=3 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -20 800 0 0 {name=l55 lab=XB}
+C {devices/lab_pin.sym} 20 770 0 1 {name=l56 lab=BOT}
+C {devices/lab_pin.sym} 20 830 0 1 {name=l57 lab=VSS}
+C {devices/lab_pin.sym} 20 800 0 1 {name=l58 lab=VSS}
+T {3 um: BOT falls with NGATE, so TOP follows
+and MB2 never sees TOP over NGATE} -40 860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 250 800 0 0 {name=MB5 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 230 800 0 0 {name=l59 lab=NGATE}
+C {devices/lab_pin.sym} 270 770 0 1 {name=l60 lab=PBOOT}
+C {devices/lab_pin.sym} 270 830 0 1 {name=l61 lab=BOT}
+C {devices/lab_pin.sym} 270 800 0 1 {name=l62 lab=VSS}
+T {minimum: holds PBOOT on BOT} 210 860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 800 0 0 {name=MB6 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 480 800 0 0 {name=l63 lab=TRK}
+C {devices/lab_pin.sym} 520 770 0 1 {name=l64 lab=DVDD}
+C {devices/lab_pin.sym} 520 830 0 1 {name=l65 lab=PBOOT}
+C {devices/lab_pin.sym} 520 800 0 1 {name=l66 lab=DVDD}
+T {minimum: turns MB3 off in hold} 460 860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 750 800 0 0 {name=MB7 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 730 800 0 0 {name=l67 lab=TRK}
+C {devices/lab_pin.sym} 770 770 0 1 {name=l68 lab=PBOOT}
+C {devices/lab_pin.sym} 770 830 0 1 {name=l69 lab=BOT}
+C {devices/lab_pin.sym} 770 800 0 1 {name=l70 lab=VSS}
+T {minimum: starts MB3 before NGATE rises} 710 860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 800 0 0 {name=MB8 W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 980 800 0 0 {name=l71 lab=DVDD}
+C {devices/lab_pin.sym} 1020 770 0 1 {name=l72 lab=NGATE}
+C {devices/lab_pin.sym} 1020 830 0 1 {name=l73 lab=NCAS}
+C {devices/lab_pin.sym} 1020 800 0 1 {name=l74 lab=VSS}
+T {thick oxide: NGATE to NCAS reaches 2.6 V} 960 860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1250 800 0 0 {name=MB9 W=3 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1230 800 0 0 {name=l75 lab=X}
+C {devices/lab_pin.sym} 1270 770 0 1 {name=l76 lab=NCAS}
+C {devices/lab_pin.sym} 1270 830 0 1 {name=l77 lab=VSS}
+C {devices/lab_pin.sym} 1270 800 0 1 {name=l78 lab=VSS}
+T {NMOS turn-off edge, matched to MIP} 1210 860 0 0 0.2 0.2 {}
+
+T {local gates} -20 1000 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1100 0 0 {name=MXP W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -20 1100 0 0 {name=l79 lab=TRK}
+C {devices/lab_pin.sym} 20 1070 0 1 {name=l80 lab=DVDD}
+C {devices/lab_pin.sym} 20 1130 0 1 {name=l81 lab=X}
+C {devices/lab_pin.sym} 20 1100 0 1 {name=l82 lab=DVDD}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1250 0 0 {name=MXN W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -20 1250 0 0 {name=l83 lab=TRK}
+C {devices/lab_pin.sym} 20 1220 0 1 {name=l84 lab=X}
+C {devices/lab_pin.sym} 20 1280 0 1 {name=l85 lab=VSS}
+C {devices/lab_pin.sym} 20 1250 0 1 {name=l86 lab=VSS}
+T {X: releases NGATE at the start of track} -40 1310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 250 1100 0 0 {name=MYP1 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 230 1100 0 0 {name=l87 lab=TRK}
+C {devices/lab_pin.sym} 270 1070 0 1 {name=l88 lab=DVDD}
+C {devices/lab_pin.sym} 270 1130 0 1 {name=l89 lab=XB}
+C {devices/lab_pin.sym} 270 1100 0 1 {name=l90 lab=DVDD}
+C {sky130_fd_pr/pfet_01v8.sym} 500 1100 0 0 {name=MYP2 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 480 1100 0 0 {name=l91 lab=UP}
+C {devices/lab_pin.sym} 520 1070 0 1 {name=l92 lab=DVDD}
+C {devices/lab_pin.sym} 520 1130 0 1 {name=l93 lab=XB}
+C {devices/lab_pin.sym} 520 1100 0 1 {name=l94 lab=DVDD}
+C {sky130_fd_pr/nfet_01v8.sym} 250 1250 0 0 {name=MYN1 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 230 1250 0 0 {name=l95 lab=UP}
+C {devices/lab_pin.sym} 270 1220 0 1 {name=l96 lab=XB}
+C {devices/lab_pin.sym} 270 1280 0 1 {name=l97 lab=YM}
+C {devices/lab_pin.sym} 270 1250 0 1 {name=l98 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 500 1250 0 0 {name=MYN2 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 480 1250 0 0 {name=l99 lab=TRK}
+C {devices/lab_pin.sym} 520 1220 0 1 {name=l100 lab=YM}
+C {devices/lab_pin.sym} 520 1280 0 1 {name=l101 lab=VSS}
+C {devices/lab_pin.sym} 520 1250 0 1 {name=l102 lab=VSS}
+T {XB = NAND(TRK, UP): BOT stays grounded at the start
+of track until NGATE has risen, and is grounded one
+gate after TRK falls} 210 1310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1100 0 0 {name=MIP W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 780 1100 0 0 {name=l103 lab=TRK}
+C {devices/lab_pin.sym} 820 1070 0 1 {name=l104 lab=DVDD}
+C {devices/lab_pin.sym} 820 1130 0 1 {name=l105 lab=PGATE}
+C {devices/lab_pin.sym} 820 1100 0 1 {name=l106 lab=DVDD}
+T {PMOS turn-off edge and the CC charge, matched to MB9} 760 1160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1250 0 0 {name=MIN W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 780 1250 0 0 {name=l107 lab=TRK}
+C {devices/lab_pin.sym} 820 1220 0 1 {name=l108 lab=PGATE}
+C {devices/lab_pin.sym} 820 1280 0 1 {name=l109 lab=VSS}
+C {devices/lab_pin.sym} 820 1250 0 1 {name=l110 lab=VSS}
+T {turns MP on at the start of track} 760 1310 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1500 0 0 {name=MSN W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} -20 1500 0 0 {name=l123 lab=NGATE}
+C {devices/lab_pin.sym} 20 1470 0 1 {name=l124 lab=SN}
+C {devices/lab_pin.sym} 20 1530 0 1 {name=l125 lab=VSS}
+C {devices/lab_pin.sym} 20 1500 0 1 {name=l126 lab=VSS}
+T {thick oxide: its gate sees NGATE. Trips near
+1 V, well under the 1.6 V that NGATE first reaches} -40 1560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 250 1500 0 0 {name=MSP W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 230 1500 0 0 {name=l127 lab=TRK}
+C {devices/lab_pin.sym} 270 1470 0 1 {name=l128 lab=DVDD}
+C {devices/lab_pin.sym} 270 1530 0 1 {name=l129 lab=SN}
+C {devices/lab_pin.sym} 270 1500 0 1 {name=l130 lab=DVDD}
+T {minimum: SN is held only in hold, so the
+sense draws no current in track} 210 1560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 1500 0 0 {name=MUP W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 480 1500 0 0 {name=l131 lab=SN}
+C {devices/lab_pin.sym} 520 1470 0 1 {name=l132 lab=DVDD}
+C {devices/lab_pin.sym} 520 1530 0 1 {name=l133 lab=UP}
+C {devices/lab_pin.sym} 520 1500 0 1 {name=l134 lab=DVDD}
+C {sky130_fd_pr/nfet_01v8.sym} 500 1650 0 0 {name=MUN W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 480 1650 0 0 {name=l135 lab=SN}
+C {devices/lab_pin.sym} 520 1620 0 1 {name=l136 lab=UP}
+C {devices/lab_pin.sym} 520 1680 0 1 {name=l137 lab=VSS}
+C {devices/lab_pin.sym} 520 1650 0 1 {name=l138 lab=VSS}
+T {UP: NGATE is up} 460 1710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1500 0 0 {name=MCP W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 780 1500 0 0 {name=l139 lab=TRK}
+C {devices/lab_pin.sym} 820 1470 0 1 {name=l140 lab=VB}
+C {devices/lab_pin.sym} 820 1530 0 1 {name=l141 lab=CP}
+C {devices/lab_pin.sym} 820 1500 0 1 {name=l142 lab=VB}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1650 0 0 {name=MCN W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 780 1650 0 0 {name=l143 lab=TRK}
+C {devices/lab_pin.sym} 820 1620 0 1 {name=l144 lab=CP}
+C {devices/lab_pin.sym} 820 1680 0 1 {name=l145 lab=VSS}
+C {devices/lab_pin.sym} 820 1650 0 1 {name=l146 lab=VSS}
+T {CP drives CC on VB, matched to MIP and MIN} 760 1710 0 0 0.2 0.2 {}
+
+T {estimated parasitics, removed once the core is extracted} 1100 1000 0 0 0.3 0.3 {}
+C {devices/capa.sym} 1100 1100 0 0 {name=CPTOP value=8f}
+C {devices/lab_pin.sym} 1100 1070 0 1 {name=l111 lab=TOP}
+C {devices/lab_pin.sym} 1100 1130 0 1 {name=l112 lab=VSS}
+T {n-well of MB2 and MB3, about 25 um2 and 20 um of edge} 1140 1090 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1100 1200 0 0 {name=CPBOT value=5f}
+C {devices/lab_pin.sym} 1100 1170 0 1 {name=l113 lab=BOT}
+C {devices/lab_pin.sym} 1100 1230 0 1 {name=l114 lab=VSS}
+T {CB bottom plate and wire} 1140 1190 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1100 1300 0 0 {name=CPNG value=3f}
+C {devices/lab_pin.sym} 1100 1270 0 1 {name=l115 lab=NGATE}
+C {devices/lab_pin.sym} 1100 1330 0 1 {name=l116 lab=VSS}
+T {30 um of met1} 1140 1290 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1100 1400 0 0 {name=CPPG value=3f}
+C {devices/lab_pin.sym} 1100 1370 0 1 {name=l117 lab=PGATE}
+C {devices/lab_pin.sym} 1100 1430 0 1 {name=l118 lab=VSS}
+T {30 um of met1} 1140 1390 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1400 1100 0 0 {name=CCNG value=0.05f}
+C {devices/lab_pin.sym} 1400 1070 0 1 {name=l119 lab=NGATE}
+C {devices/lab_pin.sym} 1400 1130 0 1 {name=l120 lab=HOLD}
+C {devices/capa.sym} 1400 1200 0 0 {name=CCPG value=0.05f}
+C {devices/lab_pin.sym} 1400 1170 0 1 {name=l121 lab=PGATE}
+C {devices/lab_pin.sym} 1400 1230 0 1 {name=l122 lab=HOLD}
+T {gate wires to HOLD past its shield} 1440 1180 0 0 0.2 0.2 {}
