@@ -7,11 +7,11 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG   := signoff/escrow_hold.toml
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-CELLS    := hold_core gate_driver buffer_ota bias test_mux
+CELLS    := hold_core gate_driver buffer_ota bias test_mux boost_ref
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 TESTS    := $(sort $(wildcard tests/*.test))
 
-.PHONY: all netlist rtl test unit signoff pending accuracy recorded clean
+.PHONY: all netlist rtl test unit signoff pending accuracy recorded crossings clean
 .DELETE_ON_ERROR:
 
 # ---------------------------------------------------------------- main job
@@ -41,19 +41,13 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 
 .PHONY: layout layout-png
 
-layout: build/layout/hold_core.gds build/layout/hold_core_schematic.spice
+layout: build/layout/hold_core.gds build/netlist/hold_core.spice
 
 build/layout/hold_core.gds: layout/hold_core.tcl
 	@mkdir -p build/layout
 	rm -f $@
 	$(MAGIC) layout/hold_core.tcl </dev/null
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
-
-# LVS compares the drawing with the core's schematic less the estimated
-# wire loads that the drawing replaces
-build/layout/hold_core_schematic.spice: build/netlist/hold_core.spice
-	@mkdir -p build/layout
-	grep -vE '^(CPTOP|CPBOT|CPNG|CPPG|CCNG|CCPG) ' $< > $@
 
 layout-png: layout
 	PDK_ROOT=$(PDK_ROOT) tclsh layout/hold_core_png.tcl
@@ -101,6 +95,26 @@ recorded: netlist rtl
 	@for corner in typical slow_cold fast_hot sf_cold fs_hot; do \
 	  signoff sim $(CONFIG) sizing --corner $$corner -j 1 --out build/signoff/sizing_$$corner || exit 1; \
 	done
+
+# each block's shortest bench at the crossings of the specification's ranges,
+# outside CI; the row lines are collected in build/crossings/rows.txt
+CROSSINGS := ss_cold_dvdd_high ff_hot_dvdd_low ss_cold_passives_low ff_hot_passives_high \
+             ss_cold_dvdd_high_passives_low ff_hot_dvdd_low_passives_high \
+             tt_dvdd_high_avdd_low tt_dvdd_low_avdd_high
+CROSSING_BENCHES := pedestal stability startup boost
+
+crossings: netlist rtl layout
+	@mkdir -p build/crossings; rm -f build/crossings/rows.txt
+	@status=0; \
+	for corner in $(CROSSINGS); do \
+	  for bench in $(CROSSING_BENCHES); do \
+	    signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 -j 1 \
+	      --out build/crossings/$${bench}_$$corner > build/crossings/$${bench}_$$corner.log 2>&1 || status=1; \
+	    grep -h '^row \|^$$bench ' build/crossings/$${bench}_$$corner.log >> build/crossings/rows.txt || status=1; \
+	  done; \
+	done; \
+	cat build/crossings/rows.txt; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -20,12 +20,13 @@ vvin vin_src 0 pwl(0 0.5 1.52u 0.5 1.525u 0.7 3.02u 0.7 3.025u 0.9
 vseq  seq_track_src 0 0
 vmode test_mode_src 0 0
 
-* Tight tolerances because the step is a fraction of a millivolt on 0.9 V
+* Tight tolerances because the step is a fraction of a millivolt on 0.9 V.
+* A 0.1 ns time step gave the same step_0v9_mv to 0.1 uV at typical.
 .options reltol=1e-5 vntol=1e-7 abstol=1e-15 chgtol=1e-18 method=gear
 
 .control
 save v(vout) v(vin) v(sample)
-tran 0.1n 7.6u
+tran 0.5n 7.6u
 
 * readings at the third hold edge of each level
 let level = vector(5)

@@ -29,7 +29,11 @@ vmode   test_mode_src 0 0
 .options reltol=1e-5 vntol=1e-7 abstol=1e-15 chgtol=1e-18 method=gear
 
 .control
-save v(vout) v(vin) v(sample) i(vdvdd) i(vavdd)
+save v(vout) v(vin) v(sample) i(vdvdd) i(vavdd) v(dvdd) v(xdut.hold) v(xdut.trk)
++ v(xdut.trkb) v(xdut.vb) v(xdut.xcore.ngate) v(xdut.xcore.pgate) v(xdut.xcore.top)
++ v(xdut.xcore.bot) v(xdut.xcore.bmid) v(xdut.xcore.pboot) v(xdut.xcore.ncas)
++ v(xdut.xcore.x) v(xdut.xcore.xb) v(xdut.xcore.ym) v(xdut.xcore.sn) v(xdut.xcore.up)
++ v(xdut.xcore.cp)
 let tstop = tlast + 1.1u
 tran 1n $&tstop
 
@@ -75,8 +79,16 @@ repeat 64
   print value >> samples.txt
   let index = index + 1
 end
-if (vinmax - vinmin) ge 0.1 and (voutmax - voutmin) lt 1m
+let held_ok = (vinmax - vinmin) ge 0.1 and (voutmax - voutmin) lt 1m
+.endc
+
+.include benches/core_stress.inc
+
+.control
+if held_ok
   echo "power_mw = $&power"
+  echo "core_stress_v = $&stress_worst"
+  echo "core_stress_hv_v = $&hv"
 else
   echo "no hold after the last sample: no figures"
 end

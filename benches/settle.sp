@@ -1,63 +1,81 @@
-settle: buffer settling after a full-span step, and core terminal voltages
+settle: buffer settling after full-span steps, and core terminal voltages
 * ----------------------------------------------------------------------------
-* settle.sp: 0.8 V steps at the start of track, rising and falling
+* settle.sp: 0.8 V steps at the start of track, rising then falling
 * ----------------------------------------------------------------------------
 
 .include benches/macro.inc
 
 * timing
-* Three clocks track the start level. The input steps at the start of the
-* fourth track phase and is read 150 ns after its hold edge. SAMPLE then stays
-* low, the final value is read 2 us after the hold edge, and the input moves
-* by 200 mV inside the same hold to prove that the switch is open.
-.param start  = 0.5
-.param finish = 1.3
+* Three clocks track 0.5 V. The input steps to 1.3 V at the start of the
+* fourth track phase and is read 150 ns after its hold edge. SAMPLE then
+* stays low for 2.25 us, the final value is read 2 us after the hold edge, and
+* the input moves by 200 mV inside the same hold to prove that the switch is
+* open. The same sequence then runs from 1.3 V down to 0.5 V.
 .param tfirst = 100n
-.param tstep  = {tfirst + 3*500n}
-.param tedge  = {tstep + 250.1n}
-.param tmove  = {tedge + 2.05u}
+.param tstep1 = {tfirst + 3*500n}
+.param tedge1 = {tstep1 + 250.1n}
+.param tmove1 = {tedge1 + 2.05u}
+.param tback  = {tedge1 + 2.25u}
+.param tstep2 = {tback + 3*500n}
+.param tedge2 = {tstep2 + 250.1n}
+.param tmove2 = {tedge2 + 2.05u}
+.param tstop  = {tedge2 + 2.25u}
 .csparam vhalf = {vdd/2}
+.csparam tstop = {tstop}
 
 * stimulus
-vsample sample_src 0 pulse(0 {vdd} {tfirst} 200p 200p 249.8n 500n 4)
-vvin    vin_src    0 pwl(0 {start} {tstep} {start} {tstep + 1n} {finish}
-+                        {tmove} {finish} {tmove + 5n} {0.9 + (finish - 0.9)*0.5})
+vsample sample_src 0 pwl(0 0 {tfirst} 0 {tfirst + 200p} {vdd}
++ {tfirst + 250n} {vdd} {tfirst + 250.2n} 0 {tfirst + 500n} 0 {tfirst + 500.2n} {vdd}
++ {tfirst + 750n} {vdd} {tfirst + 750.2n} 0 {tfirst + 1000n} 0 {tfirst + 1000.2n} {vdd}
++ {tfirst + 1250n} {vdd} {tfirst + 1250.2n} 0 {tstep1} 0 {tstep1 + 200p} {vdd}
++ {tedge1 - 0.1n} {vdd} {tedge1 + 0.1n} 0
++ {tback} 0 {tback + 200p} {vdd}
++ {tback + 250n} {vdd} {tback + 250.2n} 0 {tback + 500n} 0 {tback + 500.2n} {vdd}
++ {tback + 750n} {vdd} {tback + 750.2n} 0 {tback + 1000n} 0 {tback + 1000.2n} {vdd}
++ {tback + 1250n} {vdd} {tback + 1250.2n} 0 {tstep2} 0 {tstep2 + 200p} {vdd}
++ {tedge2 - 0.1n} {vdd} {tedge2 + 0.1n} 0)
+vvin    vin_src    0 pwl(0 0.5 {tstep1} 0.5 {tstep1 + 1n} 1.3
++ {tmove1} 1.3 {tmove1 + 5n} 1.1 {tback} 1.1 {tback + 5n} 1.3
++ {tstep2} 1.3 {tstep2 + 1n} 0.5 {tmove2} 0.5 {tmove2 + 5n} 0.7)
 vseq    seq_track_src 0 0
 vmode   test_mode_src 0 0
 
 .options reltol=1e-5 vntol=1e-7 abstol=1e-15 chgtol=1e-18 method=gear
 
 .control
-save v(vout) v(vin) v(sample) v(dvdd) v(xdut.hold) v(xdut.trk) v(xdut.trkb)
+save v(vout) v(vin) v(sample) v(dvdd) v(xdut.hold) v(xdut.trk) v(xdut.trkb) v(xdut.vb)
 + v(xdut.xcore.ngate) v(xdut.xcore.pgate) v(xdut.xcore.top) v(xdut.xcore.bot)
-+ v(xdut.xcore.pboot) v(xdut.xcore.ncas)
++ v(xdut.xcore.bmid) v(xdut.xcore.pboot) v(xdut.xcore.ncas) v(xdut.xcore.x)
++ v(xdut.xcore.xb) v(xdut.xcore.ym) v(xdut.xcore.sn) v(xdut.xcore.up) v(xdut.xcore.cp)
+tran 1n $&tstop
+
+* readings: step edges are the 4th and 8th falling SAMPLE edges
 let error = vector(2)
-let stress = vector(2)
-let gatebulk = vector(2)
-let gatechannel = vector(2)
+let kick = vector(2)
 let holds = 0
 let index = 0
-foreach direction rise fall
-  if index eq 0
-    alterparam start = 0.5
-    alterparam finish = 1.3
-  else
-    alterparam start = 1.3
-    alterparam finish = 0.5
-  end
-  reset
-  tran 1n 4.3u
-
+foreach fall 4 8
   let tedge = 1e9
   let vread = 1e9
   let vfinal = -1e9
-  meas tran tedge when v(sample)=$&vhalf fall=4
+  meas tran tedge when v(sample)=$&vhalf fall=$fall
   let tread = tedge + 150n
   let tfinal = tedge + 2u
-  let tend = tedge + 2.25u
+  let tend = tedge + 2.2u
   meas tran vread find v(vout) at=$&tread
   meas tran vfinal find v(vout) at=$&tfinal
   let error[index] = abs(vread - vfinal)*1000
+
+  * input excursion around the hold edge, against the input 3 ns before it
+  let tbefore = tedge - 3n
+  let tafter = tedge + 3n
+  let vinref = 1e9
+  let vinlow = -1e9
+  let vinhigh = 1e9
+  meas tran vinref find v(vin) at=$&tbefore
+  meas tran vinlow min v(vin) from=$&tbefore to=$&tafter
+  meas tran vinhigh max v(vin) from=$&tbefore to=$&tafter
+  let kick[index] = max(abs(vinlow - vinref), abs(vinhigh - vinref))*1000
 
   * hold check after the final reading
   let vinmin = 1e9
@@ -71,81 +89,44 @@ foreach direction rise fall
   if (vinmax - vinmin) ge 0.1 and (voutmax - voutmin) lt 1m
     let holds = holds + 1
   else
-    echo "no hold on the $direction step"
+    echo "no hold after the step at falling edge $fall"
   end
-
-  * core terminal pairs, worst over the run: every pair of terminals of
-  * every hold_core device (gate, drain, source and body of each MOS
-  * device, both plates of CH and CB). Junctions of the n-wells to the
-  * substrate are not device terminal pairs and are not measured here.
-  let w_hold = v(xdut.hold)
-  let w_vin = v(vin)
-  let w_ngate = v(xdut.xcore.ngate)
-  let w_pgate = v(xdut.xcore.pgate)
-  let w_top = v(xdut.xcore.top)
-  let w_bot = v(xdut.xcore.bot)
-  let w_pboot = v(xdut.xcore.pboot)
-  let w_ncas = v(xdut.xcore.ncas)
-  let w_trk = v(xdut.trk)
-  let w_trkb = v(xdut.trkb)
-  let w_supply = v(dvdd)
-  let pairs = vector(36)
-  let pairs[0] = vecmax(abs(w_hold - w_pgate))
-  let pairs[1] = vecmax(abs(w_hold - w_vin))
-  let pairs[2] = vecmax(abs(w_hold - w_supply))
-  let pairs[3] = vecmax(abs(w_pgate - w_vin))
-  let pairs[4] = vecmax(abs(w_pgate - w_supply))
-  let pairs[5] = vecmax(abs(w_vin - w_supply))
-  let pairs[6] = vecmax(abs(w_hold - w_ngate))
-  let pairs[7] = vecmax(abs(w_hold))
-  let pairs[8] = vecmax(abs(w_ngate - w_vin))
-  let pairs[9] = vecmax(abs(w_ngate))
-  let pairs[10] = vecmax(abs(w_vin))
-  let pairs[11] = vecmax(abs(w_bot - w_trkb))
-  let pairs[12] = vecmax(abs(w_bot))
-  let pairs[13] = vecmax(abs(w_trkb))
-  let pairs[14] = vecmax(abs(w_supply - w_ngate))
-  let pairs[15] = vecmax(abs(w_supply - w_top))
-  let pairs[16] = vecmax(abs(w_ngate - w_top))
-  let pairs[17] = vecmax(abs(w_ngate - w_pboot))
-  let pairs[18] = vecmax(abs(w_pboot - w_top))
-  let pairs[19] = vecmax(abs(w_bot - w_ngate))
-  let pairs[20] = vecmax(abs(w_bot - w_vin))
-  let pairs[21] = vecmax(abs(w_pboot - w_bot))
-  let pairs[22] = vecmax(abs(w_pboot))
-  let pairs[23] = vecmax(abs(w_pboot - w_trk))
-  let pairs[24] = vecmax(abs(w_pboot - w_supply))
-  let pairs[25] = vecmax(abs(w_trk - w_supply))
-  let pairs[26] = vecmax(abs(w_trk - w_bot))
-  let pairs[27] = vecmax(abs(w_trk))
-  let pairs[28] = vecmax(abs(w_ngate - w_ncas))
-  let pairs[29] = vecmax(abs(w_supply - w_ncas))
-  let pairs[30] = vecmax(abs(w_supply))
-  let pairs[31] = vecmax(abs(w_ncas))
-  let pairs[32] = vecmax(abs(w_ncas - w_trkb))
-  let pairs[33] = vecmax(abs(w_pgate - w_trk))
-  let pairs[34] = vecmax(abs(w_pgate))
-  let pairs[35] = vecmax(abs(w_top - w_bot))
-  let stress[index] = vecmax(pairs)
-  let gatebulk[index] = pairs[9]
-  let gatechannel[index] = (pairs[6] + pairs[8] + abs(pairs[6] - pairs[8]))/2
   let index = index + 1
 end
 
+* turn-off order at the first step edge: NMOS when NGATE falls to 0.5 V over
+* VIN, PMOS when PGATE rises to 0.5 V under VIN, positive when the NMOS is first
+let tedge = 1e9
+meas tran tedge when v(sample)=$&vhalf fall=4
+let overdrive_n = v(xdut.xcore.ngate) - v(vin)
+let overdrive_p = v(vin) - v(xdut.xcore.pgate)
+let toff_n = 1e9
+let toff_p = -1e9
+meas tran toff_n when overdrive_n=0.5 fall=1 td=$&tedge
+meas tran toff_p when overdrive_p=0.5 fall=1 td=$&tedge
+let skew = (toff_p - toff_n)*1e12
+.endc
+
+.include benches/core_stress.inc
+
+.control
 * figures only when both steps held
 if holds eq 2
   let index = 0
   repeat 2
     let value = error[index]
     echo "error_mv = $&value"
-    let value = stress[index]
-    echo "core_stress_v = $&value"
-    let value = gatebulk[index]
-    echo "core_gate_bulk_v = $&value"
-    let value = gatechannel[index]
-    echo "core_gate_channel_v = $&value"
+    let value = kick[index]
+    echo "vin_kick_mv = $&value"
     let index = index + 1
   end
+  echo "turnoff_skew_ps = $&skew"
+  echo "core_stress_v = $&stress_worst"
+  echo "core_stress_hv_v = $&hv"
+  echo "bot_min_v = $&bot_low"
+  echo "vb_over_top_v = $&top_gap"
+else
+  echo "no figures: a step did not hold"
 end
 .endc
 

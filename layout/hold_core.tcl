@@ -6,10 +6,10 @@
 # W is the total of all fingers
 # device kind  W (um)  L (um)  fingers  drain   gate    source  body
 set devices {
-    MN     n     4.6     0.15    2        HOLD    NGATE   VIN     VSS
+    MN     n     5.4     0.15    2        HOLD    NGATE   VIN     VSS
     MP     p     3.0     0.15    2        HOLD    PGATE   VIN     DVDD
-    MND1   n     2.3     0.15    1        VIN     VSS     VIN     VSS
-    MND2   n     2.3     0.15    1        VIN     VSS     VIN     VSS
+    MND1   n     2.7     0.15    1        VIN     VSS     VIN     VSS
+    MND2   n     2.7     0.15    1        VIN     VSS     VIN     VSS
     MPD1   p     1.5     0.15    1        VIN     DVDD    VIN     DVDD
     MPD2   p     1.5     0.15    1        VIN     DVDD    VIN     DVDD
     MB1    n     3.0     0.15    1        BOT     XB      VSS     VSS

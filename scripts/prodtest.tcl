@@ -20,11 +20,12 @@ foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
 set header  [file normalize $env(SIGNOFF_HEADER)]
 set netlist [file normalize $env(SIGNOFF_NETLIST)]
 set folder  [file normalize $env(SIGNOFF_DIR)]
-set top     [file join $root spice track_hold.spice]
+set template [file join $root benches prodtest.sp]
+set macro    [file join $root benches macro.inc]
 set rtl     [file join $root rtl sequencer.sv]
 set vvp     [file join $root build rtl sequencer.vvp]
 
-foreach path [list $header $netlist $top $rtl $vvp] {
+foreach path [list $header $netlist $template $macro $rtl $vvp] {
     if {![file readable $path]} {
         fail "$path is missing"
     }
@@ -115,71 +116,34 @@ proc wrap {points} {
 # ---------------------------------------------------------------- deck
 
 proc write_deck {level path record} {
-    global header netlist top vvp vdd edge test_en_at stop
+    global header netlist template vvp edge test_en_at stop
+    set channel [open $template r]
+    set text [read $channel]
+    close $channel
+    set text [string map [list \
+        @LEVEL@      $level \
+        @HEADER@     $header \
+        @NETLIST@    $netlist \
+        @VIN@        [string trimright [wrap [vin_pwl $level]] \n] \
+        @SAMPLE@     [string trimright [wrap [sample_pwl]] \n] \
+        @TEST_EN@    [format %.9g $test_en_at] \
+        @TEST_EN_UP@ [format %.9g [expr {$test_en_at + $edge}]] \
+        @VVP@        $vvp \
+        @STOP@       [format %.9g $stop] \
+        @RECORD@     $record] $text]
+    if {[regexp {@[A-Z_]+@} $text missing]} {
+        fail "the deck template leaves $missing unfilled"
+    }
     set channel [open $path w]
-    puts $channel "prodtest at $level V: tester procedure and normal-mode reference"
-    puts $channel "* ----------------------------------------------------------------------------"
-    puts $channel "* [file tail $path]: written by prodtest.tcl"
-    puts $channel "* ----------------------------------------------------------------------------"
-    puts $channel ""
-    puts $channel ".include $header"
-    puts $channel ".include $netlist"
-    puts $channel ".include $top"
-    puts $channel ""
-    puts $channel "* supplies and macro"
-    puts $channel "vdvdd dvdd 0 {vdd}"
-    puts $channel "vavdd avdd 0 {avdd}"
-    puts $channel "xdut vin vout atest sample seq_track test_mode dvdd avdd 0 track_hold"
-    puts $channel ""
-    puts $channel "* loads: SAR array and ATEST pad with tester"
-    puts $channel "cload   vout  0 2p"
-    puts $channel "cpad    atest 0 1p"
-    puts $channel "ctester atest 0 10p"
-    puts $channel "rtester atest 0 10meg"
-    puts $channel ""
-    puts $channel "* tester: input, SAMPLE and TEST_EN"
-    puts $channel "vvin vin_src 0 pwl("
-    puts -nonewline $channel [wrap [vin_pwl $level]]
-    puts $channel "+ )"
-    puts $channel "rvin vin_src vin 100"
-    puts $channel "vsample sample_src 0 pwl("
-    puts -nonewline $channel [wrap [sample_pwl]]
-    puts $channel "+ )"
-    puts $channel "rsample sample_src sample 500"
-    puts $channel [format "vtesten test_en 0 pwl(0 0 %.9g 0 %.9g {vdd})" \
-                       $test_en_at [expr {$test_en_at + $edge}]]
-    puts $channel ""
-    puts $channel "* sequencer RTL in Icarus"
-    puts $channel "* The input bridge delay stands for the clock-to-output time of the flops."
-    puts $channel ".model seq_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=0.3n fall_delay=0.3n)"
-    puts $channel ".model seq_rtl d_cosim delay=0.1n simulation=\"ivlng\" sim_args=\[\"$vvp\"\]"
-    puts $channel ".model seq_out dac_bridge(out_low=0 out_high={vdd} t_rise=200p t_fall=200p)"
-    puts $channel "abits  \[test_en sample\] \[test_en_d sample_d\] seq_in"
-    puts $channel "aseq   \[test_en_d sample_d\] \[test_mode_d seq_track_d\] seq_rtl"
-    puts $channel "alevel \[test_mode_d seq_track_d\] \[test_mode_src seq_track_src\] seq_out"
-    puts $channel "rmode  test_mode_src test_mode 500"
-    puts $channel "rtrack seq_track_src seq_track 500"
-    puts $channel ""
-    puts $channel "* Tight tolerances because the pedestal is read to tens of microvolts"
-    puts $channel ".options reltol=1e-5 vntol=1e-7 abstol=1e-15 chgtol=1e-18 method=gear"
-    puts $channel ""
-    puts $channel ".control"
-    puts $channel "set num_threads=1"
-    puts $channel "set wr_singlescale"
-    puts $channel "set wr_vecnames"
-    puts $channel "option numdgt=12"
-    puts $channel "save v(sample) v(test_en) v(vin) v(vout) v(atest)"
-    puts $channel [format "tran 0.1n %.9g 0 20n" $stop]
-    puts $channel "wrdata $record v(sample) v(test_en) v(vin) v(vout) v(atest)"
-    puts $channel "rusage totaltime"
-    puts $channel ".endc"
-    puts $channel ".end"
+    puts -nonewline $channel $text
     close $channel
 }
 
 # ---------------------------------------------------------------- runs
 
+# The template reaches macro.inc, and macro.inc the top level, through ROOT.
 proc simulate {deck log} {
+    set ::env(ROOT) $::root
     if {[catch {exec ngspice -b -o $log $deck 2>@1} message]} {
         fail "ngspice failed on $deck: $message (see $log)"
     }
