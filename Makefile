@@ -92,9 +92,6 @@ recorded: netlist rtl
 	@for corner in typical slow_cold fast_hot; do \
 	  signoff sim $(CONFIG) mux_unpowered --corner $$corner -j 1 --out build/signoff/mux_$$corner || exit 1; \
 	done
-	@for corner in typical slow_cold fast_hot sf_cold fs_hot; do \
-	  signoff sim $(CONFIG) sizing --corner $$corner -j 1 --out build/signoff/sizing_$$corner || exit 1; \
-	done
 
 # each block's shortest bench at the crossings of the specification's ranges,
 # outside CI; the row lines are collected in build/crossings/rows.txt

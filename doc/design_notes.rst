@@ -2,9 +2,9 @@
 .. design_notes.rst: design failures met, with cause and fix
 .. ----------------------------------------------------------------------------
 
-======================
+========================
 escrow-hold design notes
-======================
+========================
 
 Each note below records a failure met while designing, its cause and its fix.
 The figures name the run that produced them.
@@ -68,8 +68,8 @@ the hold that the tester reads. The sequencer now raises TEST_MODE with
 SEQ_TRACK low and raises SEQ_TRACK one clock later, so the first test track
 starts from a full hold.
 
-5. Bootstrapped NMOS gate above the 01v8 rating (open)
-=====================================================
+5. Bootstrapped NMOS gate above the 01v8 rating
+===============================================
 
 The settle bench at sf_cold prints a worst core terminal pair of 3.149 V
 against the 1.98 V rating: the gate of MN sits at VIN + DVDD in track while
@@ -97,8 +97,8 @@ two new faults appeared:
 The well step is the cause that rules the isolated well out for MN: any body
 node that follows VIN in track must return to a fixed level in hold, and the
 HOLD-side junction then moves the held charge by about VIN times 1 fF. The
-row core_terminal_stress stays on the pending list with 3.149 V at sf_cold.
-Still to try: g5v0d10v5 devices for the parts of the bootstrap that see
+row core_terminal_stress then stood at 3.149 V at sf_cold. Still to try at
+that point: g5v0d10v5 devices for the parts of the bootstrap that see
 VIN + DVDD, and a slower NGATE rise for the gate-to-HOLD transient. An
 estimate, not a run, for MN itself as a g5v0d10v5 device: for a switch of
 length L the product of its on resistance and its channel charge goes as
@@ -208,3 +208,132 @@ fault patch, the ramps at typical settled only after 27.8 and 25.5 us, the
 ramps at slow_cold did not settle within the run, and the stuck start stayed at zero for
 30 us at both corners (``signoff sim`` of the startup bench on a patched
 copy).
+
+8. Hold step without the bottom-plate kick
+==========================================
+
+With the bottom plate of the bootstrap capacitor opened from VIN before it is
+grounded, the first-cut switch (Wn 1.82 um, Wp 11.7 um) gave 0.9 V hold steps
+of +0.42 mV at typical, -0.25 mV at sf_cold and +2.11 mV at fs_hot, and its
+1.3 V steps reached +5.2 mV at fs_hot. The first cut had met its rows only
+because the bottom plate drew up to 0.5 mA from VIN at every hold edge, a dip
+of 25 to 54 mV behind the 100 ohm source that HOLD followed until the PMOS
+opened. The figures come from scratch transients of the whole macro with an
+ideal 1.8 V source standing in for the boost rail, at the five corners.
+
+9. Width balance alone cannot hold the span
+===========================================
+
+Without the kick, the PMOS carries all the charge that cancels the
+bootstrapped NMOS. Its channel switches on near 0.9 V, so its charge bends
+the step curve and follows temperature. Two width pairs sized for balance
+gave, at the five corners (scratch transients as in note 8):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wn, Wp (um)
+     - 0.9 V step, coldest to hottest
+     - largest step over the span
+     - curvature q(0.5) + q(1.3) - 2 q(0.9)
+   * - 2.4, 14
+     - -0.53 to +2.77 mV
+     - 6.7 mV (fast_hot)
+     - 1.2 to 2.4 mV
+   * - 3.0, 18
+     - -0.60 to +3.66 mV
+     - 8.7 mV (fast_hot)
+     - 1.4 to 3.0 mV
+
+No width centres a 3.3 mV spread inside the 1.5 mV row, and a curvature of
+2 mV is a second harmonic near -58 dBc. A low-VT PMOS (pfet_01v8_lvt, L
+0.35 um) moved the kink below the span at the hot corners only and widened
+the spread to 3.2 mV. The fix is the fallback that the plan keeps for this
+case: a small MIM capacitor (CC, 1 x 1 um) from a phase that rises at the
+hold edge to HOLD, which Algorithm 1 counts with the PMOS. The PMOS is now
+3 um wide and the NMOS 4.6 um.
+
+A first version drove CC from PGATE, which swings to DVDD. It met the five
+corners (0.9 V steps from -0.29 to +0.49 mV) only because the locked corners
+pair the hot corners with 1.98 V: the step then rose by 2.9 to 3.8 mV per
+volt of DVDD, and the crossings of DVDD and temperature reached 1.9 mV
+(review of the robust core, V1). CC now hangs on its own inverter (CP) on
+the boost rail, so its charge is CC times VB. The kit's 1 x 1 um MIM still
+spreads by +31 % and -25 % over the cap corners against 12 % for CH, which
+moves the 0.9 V step by about 0.9 mV between cap low and cap high (V2).
+
+10. Top plate ahead of NGATE at the start of track
+==================================================
+
+A bottom plate fed from VIN through a transmission gate alone rose with the
+track edge, before MB3 had joined NGATE to the top plate. TOP then stood
+2.1 V above NGATE (MB2 gate to source, MB3 drain to source) at sf_cold. MB4,
+gated by NGATE, is back in series with the transmission gate, so the bottom
+plate rises only once NGATE is up.
+
+11. Bottom plate released too early
+===================================
+
+With MB1 switched off by a plain inverter of TRK, the bottom plate floated
+while NGATE took its charge from the top plate, and BOT fell to -0.38 V at
+sf_cold, which forward-biases the n+ diffusions on BOT. MB1 now follows XB,
+the NAND of TRK and a signal that NGATE is up. The first version took that
+signal from NCAS, the node under the cascode, which stops a threshold below
+DVDD: at fs and -40 C with DVDD 1.62 V it reached 0.71 V against a NAND
+threshold of 0.76 to 0.85 V, and the bottom plate stayed grounded for the
+whole track (V4). A thick-oxide NMOS with its gate on NGATE now pulls a node
+(SN) down once NGATE passes about 1 V, and SN is held high only while TRK is
+low, so the sense draws no current in track.
+
+12. Cascode under NGATE
+=======================
+
+NGATE reaches VIN + VB, 3.1 V, in track. A 01v8 cascode with its gate on
+DVDD then saw 2.2 to 2.6 V from drain to source. MB8 is an nfet_g5v0d10v5,
+which is rated for that, and the stress figure reports the thick-oxide
+devices apart.
+
+13. Logic nodes above a 1.98 V rail (open)
+==========================================
+
+With the bootstrap sequenced (notes 10 and 11) and the cascode and NGATE
+sense on thick-oxide devices (note 12), no 01v8 device of the core sees
+VIN + VB any more. The settle bench on the extracted core gave a worst pair
+of 1.84 V at slow_cold and 1.88 V at typical, but 2.05 V at fast_hot and
+sf_cold, the two corners with DVDD at 1.98 V. A copy of the settle bench that
+lists every pair above 1.98 V, run at those two corners, found 51 pairs on
+21 devices at each corner, all on the core's own logic nodes and all within 75 mV
+of the rail. TRK itself reaches 2.02 to 2.03 V, pushed above DVDD by the gate
+overlap of the devices that it drives while NGATE and PBOOT swing, and SN
+reaches 2.05 V. A node of a 1.98 V logic rail cannot stay under a 1.98 V
+limit through any overshoot, so resizing the core does not meet the row at
+those two corners. The three attempts are the isolated p-well of note 5, the sequenced bootstrap of notes 10 and 11, and the
+thick-oxide devices of note 12. The row stays on the pending list with its
+figure.
+
+14. Input coupled onto HOLD in the drawn core
+=============================================
+
+The first drawing of the core carried 1.39 fF from VIN to HOLD in its
+extraction. Over the long hold at the end of the sampling record, the output
+then moved by 0.94 to 1.04 mV while the input moved by 680 mV, and at
+fast_hot the sampling bench's own proof of hold (output under 1 mV for an
+input move of at least 100 mV) failed (full sign-off run of 2026-12-25).
+Most of the coupling sat inside the switch rows, where the HOLD drain column
+faced the VIN source columns on li and metal1 across each gate, over the
+full finger width. The diffusion contacts now stand 0.33 um off the gate,
+each switch gate carries a grounded li and metal1 strip between the columns,
+and VIN crosses HOLD on metal2 over a grounded metal1 bridge. The extraction
+gives 0.047 fF from VIN to HOLD (Magic extraction of the redrawn core). The
+larger HOLD drain adds about 1 to 2 fF of junction capacitance on HOLD.
+
+15. Width refitted on the extracted core
+========================================
+
+The sizing bench on the extracted core gave 0.9 V steps of +0.12 mV at
+typical, +0.39 mV at sf_cold and -0.01 mV at fs_hot for the drawn NMOS width
+of 5.4 um, with the fit within 0.003 mV of each simulated step. The widths
+at which the fit puts the step at zero are 5.53, 5.84 and 5.39 um. The
+steps at sf_cold and fs_hot are equal and opposite at 5.58 um, so MN was
+redrawn at 5.6 um, with its dummies at 2.8 um to match a finger (sizing
+bench at typical, sf_cold and fs_hot after the shields of note 14).

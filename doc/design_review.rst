@@ -2,9 +2,9 @@
 .. design_review.rst: review findings and the runs that cover them
 .. ----------------------------------------------------------------------------
 
-==========================
+=========================
 escrow-hold design review
-==========================
+=========================
 
 1. Findings on the plan
 =======================
@@ -36,8 +36,10 @@ it. A finding whose run does not exist yet names the later run.
        so the balance does not give Wn near Wp, and a plain gate misses the
        SFDR row.
      - serious
-     - Budgets re-derived as a power sum. The PMOS is a low-VT device at
-       L 0.35 um so that its channel charge is linear over the span.
+     - Budgets re-derived as a power sum. The PMOS is a standard-VT device
+       (a low-VT PMOS spread the step over the skew corners, design notes,
+       note 2), and a compensation capacitor CC carries the charge that the
+       widths alone cannot balance within the span (design notes, note 9).
      - ``pedestal`` and ``sampling`` at every corner.
    * - R3
      - sf and fs were paired with the supply ends that offset their skew, so
@@ -204,3 +206,156 @@ Sizing bench at every corner (``make recorded``)
    lov_n_um 0.043 to 0.099 and lov_p_um 0.0104 to 0.0158. The switch uses
    1.82 um, the width at which the hold steps at sf_cold and fs_hot are equal
    and opposite (design notes, note 3).
+
+4. Review of the first cut
+==========================
+
+The first cut was reviewed at its landing by reading its netlists and
+waveforms and by running single benches. Its findings and the answers of the
+robust core are entered below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - The bottom plate was grounded while still tied to VIN, so 0.5 mA flowed
+       from VIN at every hold edge and the balance rested on the source
+       resistance.
+     - serious
+     - VIN reaches the bottom plate through a transmission gate on TRK and
+       TRKB in series with MB4, and MB1 grounds it one gate after TRK falls.
+       The width was refitted on the switch charge alone.
+     - ``settle`` prints vin_kick_mv at both hold edges; ``pedestal`` at
+       every corner.
+   * - C2
+     - The core's inner nodes carried no parasitics.
+     - serious
+     - Estimates stood in the schematic until the core was drawn. Every row
+       now runs on the extracted core.
+     - Every bench on the extracted core; ``sizing`` on the extracted view.
+   * - C3
+     - Mismatch ran at typical only.
+     - serious
+     - The locked row runs at typical, fs_hot and sf_cold.
+     - ``hold_step_0v9_mismatch``.
+   * - C4
+     - The NMOS boost followed DVDD, so the 0.9 V step did too.
+     - serious
+     - The bootstrap recharges from VB, a 1.8 V rail from AVDD (boost_ref).
+       The compensation charge also swings VB.
+     - ``pedestal`` at every corner; crossings of DVDD and temperature
+       (section 3).
+   * - C5
+     - The narrow NMOS set the time constant at the bottom of the span, and
+       with it SFDR at fs_hot.
+     - serious
+     - The NMOS is 4.6 um wide on a 1.8 V boost.
+     - ``tracking`` rows and ``sampling`` at every corner.
+   * - C6
+     - The stress figure counted the wrong pair and missed excursions of up to
+       2.4 V.
+     - serious
+     - The figure counts gate to source, gate to drain and drain to source at
+       every instant, gate to body only without a channel, and both plates of
+       each capacitor. The bootstrap is sequenced (design notes, notes 10 and
+       11) and MB8 is a thick-oxide device (note 12).
+     - ``core_terminal_stress`` over the settle bench and
+       ``core_terminal_stress_sampling`` over the sampling record.
+   * - C7
+     - BOT fell to -0.43 V and TOP to 0.48 V under its recharge supply.
+     - serious
+     - The sequencing of C6. The layout holds the BOT devices in a VSS p+ ring
+       and the bootstrap behind an n-well ring.
+     - ``settle`` prints bot_min_v and vb_over_top_v.
+   * - C8
+     - A bias that fell into its zero-current state never recovered.
+     - serious
+     - A start-up that senses NGATE of the beta multiplier at all times
+       (design notes, note 7).
+     - ``bias_startup_stuck`` at every corner.
+   * - C9
+     - A layout mirrored about HOLD does not balance the coupling.
+     - serious
+     - HOLD is shielded on both sides and above, and the width is refitted on
+       the extracted view.
+     - Extracted rows; ``sizing`` on the extracted view.
+   * - C10
+     - The NMOS turned off 46 to 90 ps before the PMOS.
+     - minor
+     - None. The order is printed.
+     - ``settle`` prints turnoff_skew_ps.
+
+5. Review of the robust core
+============================
+
+The change to the core and the new boost rail were reviewed before they were
+built, by a reviewer who had only the specification, the plan and the
+change. The reviewer worked cases on a reduced copy of the core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - CC hung on PGATE, which swings to DVDD, so the 0.9 V step rose by 2.9
+       to 3.8 mV per volt of DVDD and the crossings of DVDD and temperature
+       reached 1.9 mV.
+     - serious
+     - CC hangs on its own inverter on VB (design notes, note 9).
+     - Crossings (section 3).
+   * - V2
+     - The 1 x 1 um MIM spreads by +31 % and -25 % over the cap corners
+       against 12 % for CH, which moves the 0.9 V step by about 0.9 mV.
+     - serious
+     - None in this design. A smaller coupling needs a divider of larger
+       MIMs and a reset switch. The spread is recorded at the crossings of
+       passives against transistors.
+     - Crossings (section 3).
+   * - V3
+     - CC carries most of the charge that cancels the NMOS, so the width
+       balance no longer carries the cancellation alone.
+     - serious
+     - The plan keeps a capacitor on the PMOS side for the case in which the
+       widths alone cannot balance within the span. Without the hold-edge
+       kick that case was met (design notes, note 9). Algorithm 1 sizes the
+       NMOS against the PMOS and CC together.
+     - ``sizing`` prints offset_mv, the share of CC at 0.9 V.
+   * - V4
+     - NCAS stopped below the NAND threshold at fs, -40 C and 1.62 V, so the
+       bottom plate stayed grounded.
+     - serious
+     - A thick-oxide NMOS senses NGATE itself (design notes, note 11).
+     - Crossings (section 3); ``pedestal`` at every corner.
+   * - V5
+     - The stress figures stood over 1.98 V.
+     - serious
+     - The boosted nodes were sequenced (notes 10 to 12). Excursions of the
+       core's own logic nodes beyond a 1.98 V rail remain.
+     - ``core_terminal_stress``, on the pending list with its figure.
+   * - V6
+     - At the start of track VIN was tied to VSS until XB fell.
+     - minor
+     - XB now falls once NGATE passes about 1 V, so the path lasts well under
+       1 ns.
+     - ``pedestal`` hold and track checks.
+   * - V7
+     - With VB absent, the PMOS junctions conducted into a well on VB.
+     - minor
+     - The switch PMOS and its dummies sit in a well on DVDD again.
+     - None needed.
+   * - V8
+     - The load on VB differs between normal and test mode.
+     - minor
+     - boost_ref's output resistance keeps the shift small (section 3).
+     - ``prodtest`` agreement rows.

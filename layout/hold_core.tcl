@@ -6,10 +6,10 @@
 # W is the total of all fingers
 # device kind  W (um)  L (um)  fingers  drain   gate    source  body
 set devices {
-    MN     n     5.4     0.15    2        HOLD    NGATE   VIN     VSS
+    MN     n     5.6     0.15    2        HOLD    NGATE   VIN     VSS
     MP     p     3.0     0.15    2        HOLD    PGATE   VIN     DVDD
-    MND1   n     2.7     0.15    1        VIN     VSS     VIN     VSS
-    MND2   n     2.7     0.15    1        VIN     VSS     VIN     VSS
+    MND1   n     2.8     0.15    1        VIN     VSS     VIN     VSS
+    MND2   n     2.8     0.15    1        VIN     VSS     VIN     VSS
     MPD1   p     1.5     0.15    1        VIN     DVDD    VIN     DVDD
     MPD2   p     1.5     0.15    1        VIN     DVDD    VIN     DVDD
     MB1    n     3.0     0.15    1        BOT     XB      VSS     VSS
@@ -61,8 +61,11 @@ set row {
 }
 
 # ---------------------------------------------------------------- geometry
+# The switch rows set their diffusion contacts 0.33 um off the gate instead
+# of the kit's 0.145, to make room for a grounded shield over each gate.
+
 set offset        {100.0 100.0}
-set finger_pitch  0.475
+set diff_contact  0.33
 set switch_offset 3.0
 set hold_bus_y    -3.0
 set track_pitch   0.8
@@ -119,6 +122,14 @@ proc via {kind x y} {
     sky130::${kind}_draw
 }
 
+# via1 with both metals long along y, to fit between metal1 columns
+proc narrow_via1 {x y} {
+    foreach layer {m1 m2} {
+        rect $layer [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    }
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
 proc stack {x y from to} {
     set order {mcon via1 via2 via3 via4}
     foreach kind [lrange $order [lsearch $order $from] [lsearch $order $to]] {
@@ -145,11 +156,12 @@ proc place {marker x y {reach 8}} {
     select clear
 }
 
-# one finger, gate centred on (x, y), gate contact above (up) or below
-proc mos {kind w l x y side} {
+# one finger, gate centred on (x, y), gate contact above (up) or below,
+# diffusion contacts at the given distance from the gate edge
+proc mos {kind w l x y side {contact 0.145}} {
     lassign [dict get $::kinds $kind] generator marker
     set params [dict merge [sky130::${generator}_defaults] [list \
-        w $w l $l nf 1 m 1 guard 0 \
+        w $w l $l nf 1 m 1 guard 0 gate_to_diffcont $contact \
         topc [expr {$side eq "up"}] botc [expr {$side ne "up"}]]]
     box values 0 0 0 0
     sky130::${generator}_draw $params
@@ -230,6 +242,11 @@ load hold_core -silent
 # the outer columns and HOLD on every second inner one, so that with two
 # fingers HOLD is the middle column. Gate contacts of the switch face away
 # from HOLD, those of the dummies face it and tie to the row's ring.
+#
+# Each switch gate carries a grounded li and metal1 shield between the HOLD
+# and VIN columns. VIN crosses HOLD on a metal2 strap near the top of the
+# row, over li and a grounded metal1 bridge; the HOLD metal1 stops short of
+# the bridge.
 
 proc switch_row {xc switch dummies} {
     set kind    [size $switch kind]
@@ -237,7 +254,7 @@ proc switch_row {xc switch dummies} {
     set w       [expr {[size $switch w] / $fingers}]
     set l       [size $switch l]
     set contact [lindex [dict get $::kinds $kind] 2]
-    set pitch   $::finger_pitch
+    set pitch   [expr {$l + 2 * $::diff_contact}]
     set last    [expr {$fingers + 1}]
     if {$fingers % 2} {
         error "$switch needs an even number of fingers to keep HOLD in the middle"
@@ -255,11 +272,11 @@ proc switch_row {xc switch dummies} {
     for {set i 0} {$i <= $last} {incr i} {
         lappend gates [expr {$xc + ($i - $last / 2.0) * $pitch}]
     }
-    mos $kind [size [lindex $dummies 0] w] $l [lindex $gates 0] 0 down
+    mos $kind [size [lindex $dummies 0] w] $l [lindex $gates 0] 0 down $::diff_contact
     for {set i 1} {$i < $last} {incr i} {
-        mos $kind $w $l [lindex $gates $i] 0 up
+        mos $kind $w $l [lindex $gates $i] 0 up $::diff_contact
     }
-    mos $kind [size [lindex $dummies 1] w] $l [lindex $gates $last] 0 down
+    mos $kind [size [lindex $dummies 1] w] $l [lindex $gates $last] 0 down $::diff_contact
 
     # gate contact bar
     set bar [expr {$w / 2 + $contact}]
@@ -270,7 +287,7 @@ proc switch_row {xc switch dummies} {
     hwire m1   $bar [expr {$left - 0.145}] [expr {$right + 0.145}] 0.23
 
     # diffusion columns
-    set edge [expr {$l / 2 + 0.145}]
+    set edge [expr {$l / 2 + $::diff_contact}]
     set columns [list [expr {[lindex $gates 0] - $edge}]]
     for {set i 1} {$i <= $last} {incr i} {
         lappend columns [expr {([lindex $gates $i-1] + [lindex $gates $i]) / 2}]
@@ -285,12 +302,13 @@ proc switch_row {xc switch dummies} {
             lappend vin [lindex $columns $k]
         }
     }
+    set strap [expr {$w / 2 - 0.25}]
     foreach k [list 0 $last] {
-        hwire m1 0 [lindex $columns $k] [lindex $columns $k+1] 0.26
+        hwire m1 $strap [lindex $columns $k] [lindex $columns $k+1] 0.26
     }
 
     # ring around the row
-    set reach [expr {[lindex $gates end] + $l / 2 + 0.29 - $xc}]
+    set reach [expr {[lindex $columns end] + 0.145 - $xc}]
     set dummy_pad [expr {-[size [lindex $dummies 0] w] / 2 - $contact}]
     set top    [expr {$bar + 0.565}]
     set bottom [expr {$dummy_pad - 0.565}]
@@ -299,18 +317,36 @@ proc switch_row {xc switch dummies} {
 
     # VIN columns on a metal2 strap
     foreach x $vin {
-        via via1 $x 0
+        via via1 $x $strap
     }
-    hwire m2 0 [lindex $vin 0] [lindex $vin end] 0.36
+    hwire m2 $strap [lindex $vin 0] [lindex $vin end] 0.36
 
-    # HOLD columns down to the bus
+    # HOLD columns down to the bus, bridged under the strap. Clearing metal1
+    # over the kit's contacts leaves them as li, so metal1 is cleared 0.06
+    # below its new end and painted back to keep the rest enclosed.
+    set cut [expr {$strap - 0.32}]
     foreach x $hold {
-        vwire m1 $x [expr {-$w / 2}] $::hold_bus_y 0.23
+        setbox [expr {$x - 0.15}] [expr {$cut - 0.06}] [expr {$x + 0.15}] [expr {$w / 2 + 0.1}]
+        erase m1
+        vwire m1 $x $cut $::hold_bus_y 0.23
         via via1 $x $::hold_bus_y
+        hwire m1 $strap [expr {$x - $pitch / 2}] [expr {$x + $pitch / 2}] 0.36
     }
 
-    return [dict create hold $hold vin $vin bar $bar pad $dummy_pad \
-        dummies [list [lindex $gates 0] [lindex $gates end]] \
+    # gate shields, tied at their foot
+    set foot [expr {-$w / 2 + 0.15}]
+    set shields {}
+    for {set i 1} {$i < $last} {incr i} {
+        set x [lindex $gates $i]
+        rect li [expr {$x - 0.085}] [expr {$w / 2}] [expr {$x + 0.085}] [expr {-$w / 2}]
+        vwire m1 $x [expr {$w / 2}] $foot 0.14
+        via mcon $x $foot
+        narrow_via1 $x $foot
+        lappend shields $x
+    }
+
+    return [dict create hold $hold vin $vin bar $bar pad $dummy_pad strap $strap \
+        shields $shields foot $foot dummies [list [lindex $gates 0] [lindex $gates end]] \
         top $top bottom $bottom left [expr {$xc - $half}] right [expr {$xc + $half}]]
 }
 
@@ -361,6 +397,18 @@ foreach x [dict get $nrow dummies] {
 foreach x [dict get $prow dummies] {
     vwire m1 $x [dict get $prow pad] $shield_above 0.29
     via mcon $x [dict get $prow bottom]
+}
+
+# gate shields down to the metal2 shield. Under the PMOS row, whose dummy
+# gates are on DVDD, they come down on metal1 as well to screen HOLD.
+foreach switch [list $nrow $prow] {
+    foreach x [dict get $switch shields] {
+        vwire m2 $x [dict get $switch foot] $shield_above 0.26
+    }
+}
+foreach x [dict get $prow shields] {
+    vwire m1 $x [dict get $prow foot] $shield_above 0.26
+    narrow_via1 $x $shield_above
 }
 
 # metal3 cover, joined to the bottom plate of CH
@@ -424,8 +472,10 @@ if {[cap CC bottom] eq [net MP gate]} {
 # VIN joins both rows across the axis and rises on metal3. VSS above the
 # rows and the supply of the PMOS ring come down from the bootstrap channel.
 
-hwire m2 0 [lindex [dict get $nrow vin] end] [lindex [dict get $prow vin] 0] 0.36
-via via2 0 0
+set vin_y [dict get $nrow strap]
+path m2 0.36 [list [lindex [dict get $nrow vin] end] $vin_y 0 $vin_y \
+    0 [dict get $prow strap] [lindex [dict get $prow vin] 0] [dict get $prow strap]]
+via via2 0 $vin_y
 
 set vss_x    -1.8
 set vss_line [expr {max([dict get $nrow top], [dict get $prow top]) + 1.2}]
@@ -564,7 +614,7 @@ foreach {x net ring} $ties {
 set feeds [list \
     [net MN gate]     -$switch_offset $ngate_via \
     [net MP gate]     $switch_offset  $pgate_via \
-    VIN               0               0 \
+    VIN               0               $vin_y \
     VSS               $vss_x          $vss_line \
     [net MP body]     $well_x         $well_turn \
     [cap CB top]      $top_x          $top_via \
@@ -789,7 +839,7 @@ proc track_label {side net {port 0}} {
 }
 
 # ports in the order of the schematic, then every inner net
-label_net VIN  metal2 -1.0 0 1
+label_net VIN  metal2 -1.0 $vin_y 1
 label_net HOLD metal2 0 $hold_bus_y 2
 track_label upper TRK  3
 track_label upper TRKB 4

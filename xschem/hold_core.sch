@@ -23,13 +23,13 @@ C {devices/lab_pin.sym} 420 -200 0 1 {name=l4 lab=DVDD}
 T {W 3 um: its channel charge switches on near 0.9 V,
 so a wider PMOS bends the step curve and spreads it
 over temperature. CC carries the rest of the balance} 460 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MN W=5.4 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MN W=5.6 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l5 lab=NGATE}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=l6 lab=HOLD}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l7 lab=VIN}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l8 lab=VSS}
-T {W 5.4 um: balances MP and CC at 0.9 V on the
-extracted core (sizing bench); tau under 0.5 ns} 460 -40 0 0 0.2 0.2 {}
+T {W 5.6 um: steps at sf_cold and fs_hot equal and opposite
+on the extracted core (sizing bench); tau under 0.5 ns} 460 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -100 0 0 {name=CC model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 -130 0 1 {name=l9 lab=HOLD}
 C {devices/lab_pin.sym} 700 -70 0 1 {name=l10 lab=CP}
@@ -48,12 +48,12 @@ C {devices/lab_pin.sym} 1170 -230 0 1 {name=l16 lab=VIN}
 C {devices/lab_pin.sym} 1170 -170 0 1 {name=l17 lab=VIN}
 C {devices/lab_pin.sym} 1170 -200 0 1 {name=l18 lab=DVDD}
 T {one finger of MP each} 1210 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=MND1 W=2.7 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=MND1 W=2.8 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l19 lab=VSS}
 C {devices/lab_pin.sym} 920 -30 0 1 {name=l20 lab=VIN}
 C {devices/lab_pin.sym} 920 30 0 1 {name=l21 lab=VIN}
 C {devices/lab_pin.sym} 920 0 0 1 {name=l22 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1150 0 0 0 {name=MND2 W=2.7 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1150 0 0 0 {name=MND2 W=2.8 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1130 0 0 0 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 1170 -30 0 1 {name=l24 lab=VIN}
 C {devices/lab_pin.sym} 1170 30 0 1 {name=l25 lab=VIN}
