@@ -94,20 +94,27 @@ recorded: netlist rtl
 	done
 
 # each block's shortest bench at the crossings of the specification's ranges,
-# outside CI; the row lines are collected in build/crossings/rows.txt
+# outside CI, CROSSING_JOBS at a time; the row lines are collected in
+# build/crossings/rows.txt
 CROSSINGS := ss_cold_dvdd_high ff_hot_dvdd_low ss_cold_passives_low ff_hot_passives_high \
              ss_cold_dvdd_high_passives_low ff_hot_dvdd_low_passives_high \
              tt_dvdd_high_avdd_low tt_dvdd_low_avdd_high
 CROSSING_BENCHES := pedestal stability startup boost
+CROSSING_JOBS    := 4
 
 crossings: netlist rtl layout
-	@mkdir -p build/crossings; rm -f build/crossings/rows.txt
+	@rm -rf build/crossings; mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do \
+	  for bench in $(CROSSING_BENCHES); do echo "$$bench $$corner"; done; \
+	done | xargs -P $(CROSSING_JOBS) -L 1 sh -c \
+	  'signoff sim benches/crossings.toml $$0 --corner $$1 --samples 0 -j 1 --out build/crossings/$${0}_$$1 \
+	     > build/crossings/$${0}_$$1.log 2>&1; echo $$? > build/crossings/$${0}_$$1.status'
 	@status=0; \
 	for corner in $(CROSSINGS); do \
 	  for bench in $(CROSSING_BENCHES); do \
-	    signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 -j 1 \
-	      --out build/crossings/$${bench}_$$corner > build/crossings/$${bench}_$$corner.log 2>&1 || status=1; \
-	    grep -h '^row \|^$$bench ' build/crossings/$${bench}_$$corner.log >> build/crossings/rows.txt || status=1; \
+	    log=build/crossings/$${bench}_$$corner.log; \
+	    test "$$(cat build/crossings/$${bench}_$$corner.status)" = 0 || { echo "failed: $$log"; status=1; }; \
+	    grep -h "^row \|^$$bench " $$log >> build/crossings/rows.txt || status=1; \
 	  done; \
 	done; \
 	cat build/crossings/rows.txt; \

@@ -710,6 +710,14 @@ proc track_y {side net} {
     return [expr {$::upper_first + [lindex [dict get $::upper_tracks $net] 0] * $::gate_pitch}]
 }
 
+proc widest_finger {devices} {
+    set widest 0
+    foreach device $devices {
+        set widest [expr {max($widest, [size $device w] / [size $device nf])}]
+    }
+    return $widest
+}
+
 # rings first, since each fills its inside with substrate
 set ring_bottom [dict create block $vss_ring_bottom nwell $dvdd_ring_bottom]
 ring p [expr {($row_left + $row_right) / 2}] [expr {($vss_ring_top + $vss_ring_bottom) / 2}] \
@@ -717,10 +725,7 @@ ring p [expr {($row_left + $row_right) / 2}] [expr {($vss_ring_top + $vss_ring_b
 foreach group $groups {
     lassign $group type net x1 x2 members
     if {$type ne "ring"} continue
-    set deepest 0
-    foreach device $members {
-        set deepest [expr {max($deepest, [size $device w] / [size $device nf])}]
-    }
+    set deepest [widest_finger $members]
     set bottom [expr {$row_top - $deepest - 0.45}]
     set top    [expr {$row_top + 0.885}]
     ring p [expr {($x1 + $x2) / 2}] [expr {($top + $bottom) / 2}] \
@@ -752,10 +757,7 @@ foreach {x1 y1 x2 y2} [list \
 foreach group $groups {
     lassign $group type net x1 x2 members
     if {$type ne "well"} continue
-    set deepest 0
-    foreach device $members {
-        set deepest [expr {max($deepest, [size $device w] / [size $device nf])}]
-    }
+    set deepest [widest_finger $members]
     rect nwell $x1 [expr {$row_top - $deepest - 0.5}] $x2 [expr {$row_top + 0.8}]
 }
 

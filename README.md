@@ -2,22 +2,40 @@
 
 escrow-hold is the input track-and-hold of a 10-bit, 2 MS/s SAR ADC on a SKY130 SoC. A CMOS transmission gate
 on 01v8 devices samples the input onto a 1 pF cap_mim_m3_1, and a two-stage Miller OTA on g5v0d10v5 devices,
-connected as a unity-gain buffer, drives the 2 pF SAR array. The hold step is cancelled without trim by sizing
-the NMOS and PMOS widths so that the charge each releases at the hold edge is equal and opposite at 0.9 V
-(Setiabudi, Tamura and Tanno, "A Simple Transistors Width Adjustment Method on CMOS Transmission Gate Switch to
-Reduce Hold Error of S/H Circuit", Section II.D, Algorithm 1). The NMOS gate is bootstrapped to VIN + DVDD
-during track, so the switch conducts across the span at the slow and cold corners.
+connected as a unity-gain buffer, drives the 2 pF SAR array. The hold step is cancelled without trim. The NMOS
+width is sized against the PMOS and a 1 x 1 um MIM (CC) that lifts HOLD at the hold edge, so that their charges
+are equal and opposite at 0.9 V (Setiabudi, Tamura and Tanno, "A Simple Transistors Width Adjustment Method on
+CMOS Transmission Gate Switch to Reduce Hold Error of S/H Circuit", Section II.D, Algorithm 1). The NMOS gate is
+bootstrapped to VIN + VB during track, where VB is a 1.8 V rail made from AVDD by a bandgap and a buffer
+(boost_ref), so the NMOS charge does not follow DVDD. The switch core is drawn in Magic (`layout/`), and every
+row runs on its capacitance extraction.
 
 ```
              DVDD domain (1.62-1.98 V)              |  AVDD domain (3.0-3.6 V)
                                                     |
  VIN --100R--+--[ switch pair + dummies ]--+ HOLD --|--[ buffer_ota ]--+---------- VOUT (2 pF)
-             |   NGATE      PGATE          |        |     ^  INN <-----+
+             |   NGATE      PGATE     CC --+        |     ^  INN <-----+
              |     ^          ^          CH 1 pF    |     | IBIAS      +--[ test_mux ]-- ATEST
              | [ bootstrap ][ inverter ]   |        |  [ bias ]            ^
-             |     hold_core              VSS       |                      | TEST_MODE (level-shifted)
+             |     ^  hold_core           VSS       |                      | TEST_MODE (level-shifted)
+             |     +------------------- VB 1.8 V ---|--[ boost_ref ]
  SAMPLE -----+--[ gate_driver ]<-- SEQ_TRACK, TEST_MODE <--[ sequencer ]<-- TEST_EN, clocked by SAMPLE
 ```
+
+The macro's pins are listed in the table below. The test sequencer (`rtl/`) is a separate digital block that
+drives SEQ_TRACK and TEST_MODE.
+
+| Pin | Direction | Domain | Range | Function |
+|---|---|---|---|---|
+| VIN | input | analog | 0.5 to 1.3 V | Input, from a 100 ohm source |
+| VOUT | output | AVDD | 0.5 to 1.3 V | Buffered held value into the 2 pF SAR array |
+| ATEST | inout | AVDD | 0 V to AVDD | Test pad; carries VOUT in test mode and is held off otherwise |
+| SAMPLE | input | DVDD | 0 V to DVDD | Track when high, hold when low; the hold edge is its falling edge |
+| SEQ_TRACK | input | DVDD | 0 V to DVDD | Track signal from the sequencer in test mode |
+| TEST_MODE | input | DVDD | 0 V to DVDD | Selects SEQ_TRACK and connects ATEST |
+| DVDD | supply | | 1.62 to 1.98 V | Switch core and gate driver |
+| AVDD | supply | | 3.0 to 3.6 V | Buffer, bias, boost rail and test mux |
+| VSS | ground | | 0 V | One ground for both domains |
 
 ## 1. Results
 
@@ -57,28 +75,34 @@ prints.
 
 ## 2. Usage
 
-The project needs the tools on the machine's PATH: ngspice, xschem, Icarus Verilog, tclsh 8.6 with tcllib and
-tcltest, and `signoff`, the project's sign-off command. Only a run of `signoff` whose last line is
-`SIGNOFF PASS` is signed off.
+The project needs the tools on the machine's PATH: ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog,
+tclsh 8.6 with tcllib and tcltest, and `signoff`, the project's sign-off command. Only a run of `signoff` whose
+last line is `SIGNOFF PASS` is signed off. The commands are listed in the table below.
 
 | Command | What it does |
 |---|---|
 | `make` | Builds the netlists and the sequencer, then runs the sampling bench at the typical corner and prints SFDR, ENOB and power |
+| `make layout` | Draws hold_core with Magic into `build/layout/` |
+| `make layout-png` | Writes the picture of the drawn core, `doc/hold_core_layout.png` |
 | `make test` | Runs every tcltest suite, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `make accuracy` | Reruns the typical pedestal bench at reltol 1e-6 and fails if step_0v9_mv moves by more than 20 uV |
-| `make recorded` | Runs the benches kept out of CI (the unpowered mux and the sizing bench at every corner); their results are recorded in the design review, section 3 |
+| `make recorded` | Runs the unpowered-mux bench, which is kept out of CI; its result is recorded in the design review, section 3 |
+| `make crossings` | Runs the shortest bench of each block at the crossings of the specification's ranges (`benches/crossings.toml`), outside CI; the results are in the design review, section 3 |
 
 `.ci/run` installs the Debian packages that the checks use and runs `make test`.
 
 ## 3. Layout of the project
 
+The folders are listed in the table below.
+
 | Folder | Contents |
 |---|---|
-| `xschem/` | Leaf cells: hold_core, gate_driver, buffer_ota, bias, test_mux |
+| `xschem/` | Leaf cells: hold_core, gate_driver, buffer_ota, bias, test_mux, boost_ref |
+| `layout/` | Magic Tcl script that draws hold_core, and the script for its picture |
 | `spice/` | `track_hold.spice`, the hand-written top level with estimated wire loads |
-| `benches/` | ngspice testbenches, one per figure group |
+| `benches/` | ngspice testbenches, one per figure group, the macro harness `macro.inc` and the production-test template |
 | `scripts/` | Tcl measurements, the sizing script and the production-test script |
 | `rtl/` | The test sequencer |
 | `tests/` | tcltest suites, `tests/cases/` and the planted faults in `tests/faults/` |
-| `signoff/` | The sign-off configuration, the locked limits and the pending list |
-| `doc/` | Design review table and design notes |
+| `signoff/` | The sign-off configurations, the locked limits and the pending list |
+| `doc/` | Design review, design notes and the layout picture |
