@@ -48,28 +48,24 @@ cground1 xref.pg 0     0
 cdrive2  xref.gr drive 0
 cground2 vb      0     0
 
-* forced start
-* The operating point is pushed towards the running state, so the band
-* never comes from the state that a stuck reference reaches by itself.
-.nodeset v(xref.pg)={avdd - 1.2} v(xref.a)=0.7 v(xref.b)=0.7 v(xref.o1)=0.9
-+        v(xref.vref)=1.8 v(vb)=1.8
-
 * initial levels
 * SPICE holds .ic nodes during the operating point of a transient without
 * uic, so the forced run gets every loop node at its level in the running
-* operating point. The ramp runs start every node at 0 V. The stuck run
-* starts from the zero-current state with AVDD up: PG and the buffer loads
-* at AVDD, the core, both amplifiers, VREF and VB at 0 V, and the start-up
-* nodes at their running levels.
+* operating point. The ramp runs start every node at 0 V. The first stuck
+* run starts from the zero-current state with AVDD up: PG and the buffer
+* loads at AVDD, the core, both amplifiers, VREF and VB at 0 V, and the
+* start-up nodes at their running levels. The second starts from the state
+* that a release near 0.7 V on VREF let the core keep at -40 C: the core at
+* 40 % current with both PNPs off, VB down, KICK and KICKB half way.
 .param ic_avdd=0 ic_vb=0 ic_pg=0 ic_gr=0 ic_gm=0 ic_tail=0 ic_a=0 ic_b=0
-.param ic_e2=0 ic_d1=0 ic_o1=0 ic_nb=0 ic_bt=0 ic_vref=0 ic_kick=0
-.param ic_kickb=0 ic_pu=0
+.param ic_e2=0 ic_d1=0 ic_o1=0 ic_nb=0 ic_bt=0 ic_vref=0 ic_vt=0
+.param ic_kick=0 ic_kickb=0
 .ic v(avdd)={ic_avdd} v(avdd_src)={ic_avdd} v(vb)={ic_vb} v(xref.pg)={ic_pg}
 +   v(xref.gr)={ic_gr} v(xref.gm)={ic_gm} v(xref.tail)={ic_tail}
 +   v(xref.a)={ic_a} v(xref.b)={ic_b} v(xref.e2)={ic_e2} v(xref.d1)={ic_d1}
 +   v(xref.o1)={ic_o1} v(xref.nb)={ic_nb} v(xref.bt)={ic_bt}
-+   v(xref.vref)={ic_vref} v(xref.kick)={ic_kick} v(xref.kickb)={ic_kickb}
-+   v(xref.pu)={ic_pu}
++   v(xref.vref)={ic_vref} v(xref.vt)={ic_vt} v(xref.kick)={ic_kick}
++   v(xref.kickb)={ic_kickb}
 
 .options reltol=1e-5 vntol=1e-7 abstol=1e-15 chgtol=1e-18 method=gear
 
@@ -79,15 +75,14 @@ set num_threads=1
 * ---------------------------------------------------------------- running state
 
 save vb avdd xref.pg xref.gr xref.gm xref.tail xref.a xref.b xref.e2
-+ xref.d1 xref.o1 xref.nb xref.bt xref.vref xref.kick xref.kickb xref.pu
++ xref.d1 xref.o1 xref.nb xref.bt xref.vref xref.vt xref.kick xref.kickb
 op
 let static_now = v(vb)
 let kick_now   = v(xref.kick)
 let kickb_now  = v(xref.kickb)
-let pull_now   = v(xref.pu)
 
 * running levels for the forced run
-foreach node pg gr gm tail a b e2 d1 o1 nb bt vref kick kickb pu
+foreach node pg gr gm tail a b e2 d1 o1 nb bt vref vt kick kickb
   let level = v(xref.$node)
   alterparam ic_$node = $&level
 end
@@ -98,7 +93,6 @@ setplot const
 let vb_static   = op1.static_now
 let kick_level  = op1.kick_now
 let kickb_level = op1.kickb_now
-let pull_level  = op1.pull_now
 
 * start-up idle in the running state: KICK low, KICKB at AVDD
 echo "kick_running_v = $&kick_level"
@@ -231,7 +225,7 @@ let stops[0] = 30e-6
 let stops[1] = 130e-6
 let rising   = 0.9*supply
 
-foreach node avdd vb pg gr gm tail a b e2 d1 o1 nb bt vref kick kickb pu
+foreach node avdd vb pg gr gm tail a b e2 d1 o1 nb bt vref vt kick kickb
   alterparam ic_$node = 0
 end
 reset
@@ -278,41 +272,75 @@ while run lt 2
   let run = run + 1
 end
 
-* ---------------------------------------------------------------- stuck start
+* ---------------------------------------------------------------- stuck starts
 
 foreach node avdd pg gr gm
   alterparam ic_$node = $&supply
 end
 alterparam ic_kick  = $&kick_level
 alterparam ic_kickb = $&kickb_level
-alterparam ic_pu    = $&pull_level
-reset
-alter @vavdd[pwl] = [ 0 $&supply 1 $&supply ]
-save vb xref.kick
-tran 2n 30u 0 5n uic
 
-* failing values first: the run length
-let time_stuck_us = 30
-let top           = 1e9
-let kick_peak     = 0
-meas tran top       max v(vb)
-meas tran kick_peak max v(xref.kick)
-if top gt const.vb_max_v
-  let const.vb_max_v = top
-end
-if const.band_ok
-  let outside = abs(v(vb) - const.settled) - 0.01*const.settled
-  let last    = length(outside) - 1
-  if outside[last] le 0
-    let enter = -1
-    meas tran enter when outside=0 cross=LAST
-    if enter ge 0
-      let time_stuck_us = enter*1e6
+* zero-current state first, then the state left by a release near 0.7 V
+let start = 0
+while start lt 2
+  if start eq 1
+    let false_pg    = supply - 1.32
+    let false_tail  = supply - 1.48
+    let false_gr    = supply - 1.19
+    let false_gm    = supply - 0.81
+    let false_kickb = supply - 1.46
+    alterparam ic_pg    = $&false_pg
+    alterparam ic_tail  = $&false_tail
+    alterparam ic_gr    = $&false_gr
+    alterparam ic_gm    = $&false_gm
+    alterparam ic_kickb = $&false_kickb
+    alterparam ic_kick  = 1.02
+    alterparam ic_a     = 0.514
+    alterparam ic_b     = 0.538
+    alterparam ic_e2    = 0.538
+    alterparam ic_d1    = 0.900
+    alterparam ic_o1    = 0.886
+    alterparam ic_nb    = 0.926
+    alterparam ic_bt    = 0.003
+    alterparam ic_vref  = 0.736
+    alterparam ic_vt    = 0.530
+    alterparam ic_vb    = 0.006
+    set figure = time_stuck_false_us
+  else
+    set figure = time_stuck_us
+  end
+  reset
+  alter @vavdd[pwl] = [ 0 $&supply 1 $&supply ]
+  save vb xref.kick
+  tran 2n 30u 0 5n uic
+
+  * failing values first: the run length
+  let time_stuck = 30
+  let top        = 1e9
+  let kick_peak  = 0
+  meas tran top       max v(vb)
+  meas tran kick_peak max v(xref.kick)
+  if top gt const.vb_max_v
+    let const.vb_max_v = top
+  end
+  if const.band_ok
+    let outside = abs(v(vb) - const.settled) - 0.01*const.settled
+    let last    = length(outside) - 1
+    if outside[last] le 0
+      let enter = -1
+      meas tran enter when outside=0 cross=LAST
+      if enter ge 0
+        let time_stuck = enter*1e6
+      end
     end
   end
+  if const.start eq 0
+    echo "kick_peak_v = $&kick_peak"
+  end
+  echo "$figure = $&time_stuck"
+  setplot const
+  let start = start + 1
 end
-echo "kick_peak_v = $&kick_peak"
-echo "time_stuck_us = $&time_stuck_us"
 
 setplot const
 echo "vb_max_v = $&vb_max_v"

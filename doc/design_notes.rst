@@ -337,3 +337,33 @@ at which the fit puts the step at zero are 5.53, 5.84 and 5.39 um. The
 steps at sf_cold and fs_hot are equal and opposite at 5.58 um, so MN was
 redrawn at 5.6 um, with its dummies at 2.8 um to match a finger (sizing
 bench at typical, sf_cold and fs_hot after the shields of note 14).
+
+16. Boost reference resting at 40 % current
+===========================================
+
+In the full sign-off run of 2026-12-25 every bench at slow_cold, and three of
+the ten mismatch samples of the pedestal bench at sf_cold, read VB far below
+1.8 V: the tracking time constant was 65 ns at slow_cold and the SFDR 30 dB.
+The operating point of boost_ref sat at VREF 0.73 V and VB 6 mV. At -40 C the
+bandgap had a second operating point, in which the core ran at about 40 % of
+its current, all of it through R1A and R1B with both PNPs off. A and B then
+moved together, and the amplifier saw only its own offset. The start-up let
+go near 0.7 V on VREF, below the VREF of about 1.1 V at which the PNPs begin
+to conduct, and its half-on kick held that state. A nodeset towards the
+running state did not remove it (4 of 10 samples at sf_cold still stuck).
+
+The start-up now senses VREF through a tap at 0.75 VREF on RREF, with a weak,
+long NMOS (MS3, 1/4 um) against a pull-up (MS2) whose drive fades as VREF
+rises. The kick stays fully on until VREF reaches 1.21 to 1.34 V over the
+corners and is fully off in the running state. A sweep of O1 from a forced
+source found exactly one operating point in 81 runs over the five corners and
+mismatch seeds, and one at every amplifier offset from -30 to +30 mV at
+sf_cold and slow_cold (scratch benches of boost_ref with the core as its
+load). No bench forces the operating point of boost_ref any more. The boost
+bench starts a third run from the false state, which reaches VB within 1 %
+in 1.8 to 4.3 us (boost bench at the five corners).
+
+The bandgap amplifier's offset also moves VB. Over the ten mismatch samples
+of the pedestal bench, VB at the operating point spans 1.50 to 1.92 V, and
+the 0.9 V hold step stays within 0.93 mV (pedestal bench at typical, sf_cold
+and fs_hot). No row judges VB in mismatch.

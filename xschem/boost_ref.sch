@@ -71,16 +71,22 @@ C {devices/lab_pin.sym} 400 610 0 1 {name=l_R1B_p lab=B}
 C {devices/lab_pin.sym} 400 670 0 1 {name=l_R1B_m lab=VSS}
 C {devices/lab_pin.sym} 380 640 0 0 {name=l_R1B_b lab=VSS}
 T {matches R1A} 460 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 800 0 0 {name=RREF W=1 L=926 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 400 770 0 1 {name=l_RREF_p lab=VREF}
-C {devices/lab_pin.sym} 400 830 0 1 {name=l_RREF_m lab=VSS}
-C {devices/lab_pin.sym} 380 800 0 0 {name=l_RREF_b lab=VSS}
-T {about 300 kohm: VB at 1.80 V under the core at typical.
-Same width as R0 and R1, so VREF rests on ratios} 460 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 960 0 0 {name=CREF model=cap_mim_m3_1 W=41 L=41 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 400 930 0 1 {name=l_CREF_top lab=VREF}
-C {devices/lab_pin.sym} 400 990 0 1 {name=l_CREF_bot lab=VSS}
-T {3.4 pF: 1 us with RREF, so VREF rises without the start-up peak} 460 950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 400 800 0 0 {name=RREFA W=1 L=231 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 400 770 0 1 {name=l_RREFA_p lab=VREF}
+C {devices/lab_pin.sym} 400 830 0 1 {name=l_RREFA_m lab=VT}
+C {devices/lab_pin.sym} 380 800 0 0 {name=l_RREFA_b lab=VSS}
+T {with RREFB about 300 kohm: VB at 1.80 V under the core at typical.
+Same width as R0 and R1, so VREF rests on ratios. 925 um in all,
+1 um short of one piece, for the second head} 460 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 400 960 0 0 {name=RREFB W=1 L=694 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 400 930 0 1 {name=l_RREFB_p lab=VT}
+C {devices/lab_pin.sym} 400 990 0 1 {name=l_RREFB_m lab=VSS}
+C {devices/lab_pin.sym} 380 960 0 0 {name=l_RREFB_b lab=VSS}
+T {tap VT at 0.75 VREF for the start-up sense MS3} 460 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1120 0 0 {name=CREF model=cap_mim_m3_1 W=41 L=41 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 400 1090 0 1 {name=l_CREF_top lab=VREF}
+C {devices/lab_pin.sym} 400 1150 0 1 {name=l_CREF_bot lab=VSS}
+T {3.4 pF: 1 us with RREF, so VREF rises without the start-up peak} 460 1110 0 0 0.2 0.2 {}
 
 T {amplifier} 800 -100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 0 0 0 {name=MPA W=10 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -123,31 +129,31 @@ over 70 degrees against the PG pole} 860 780 0 0 0.2 0.2 {}
 T {start-up} 1200 -100 0 0 0.3 0.3 {}
 T {VREF is sensed all the time, so a core that stops restarts with AVDD up.
 MS6 lifts O1 through the clamp MS7, which holds MNG to half the kick
-current. Both let go once VREF passes the threshold of MS3.} 1200 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 80 0 0 {name=MS1 W=1 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 50 0 1 {name=l_MS1_s lab=AVDD}
-C {devices/lab_pin.sym} 1180 80 0 0 {name=l_MS1_g lab=PU}
-C {devices/lab_pin.sym} 1220 110 0 1 {name=l_MS1_d lab=PU}
-C {devices/lab_pin.sym} 1220 80 0 1 {name=l_MS1_b lab=AVDD}
-T {diode: drops a threshold, so MS2 is nearly off at VREF 1.8 V} 1260 60 0 0 0.2 0.2 {}
+current. Both let go once VREF passes 1.21 to 1.34 V over the corners.
+The release must sit above the VREF at which the PNPs conduct, about
+1.1 V at -40 C. Below it the core can rest at 40 % current with all of it
+in R1A and R1B, where A and B move together and the amplifier sees
+only its offset.} 1200 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 240 0 0 {name=MS2 W=0.42 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 210 0 1 {name=l_MS2_s lab=PU}
+C {devices/lab_pin.sym} 1220 210 0 1 {name=l_MS2_s lab=AVDD}
 C {devices/lab_pin.sym} 1180 240 0 0 {name=l_MS2_g lab=VREF}
 C {devices/lab_pin.sym} 1220 270 0 1 {name=l_MS2_d lab=KICK}
 C {devices/lab_pin.sym} 1220 240 0 1 {name=l_MS2_b lab=AVDD}
-T {L 20 um: weak pull-up of KICK while VREF is low} 1260 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 400 0 0 {name=MS3 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {L 20 um, gate on VREF: 0.1 to 0.6 uA at the release, fading
+to 0.3 uA or less at 1.8 V, so MS3 holds KICK low with little current} 1260 220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 400 0 0 {name=MS3 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 370 0 1 {name=l_MS3_d lab=KICK}
-C {devices/lab_pin.sym} 1180 400 0 0 {name=l_MS3_g lab=VREF}
+C {devices/lab_pin.sym} 1180 400 0 0 {name=l_MS3_g lab=VT}
 C {devices/lab_pin.sym} 1220 430 0 1 {name=l_MS3_s lab=VSS}
 C {devices/lab_pin.sym} 1220 400 0 1 {name=l_MS3_b lab=VSS}
-T {far stronger than MS2, so KICK falls once VREF passes its threshold} 1260 380 0 0 0.2 0.2 {}
+T {on the tap and weak, so it needs about 0.95 V on VT to outrun MS2.
+Near weak inversion, so the spread of MS2 current moves the release little} 1260 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 560 0 0 {name=MS4 W=0.42 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 530 0 1 {name=l_MS4_s lab=AVDD}
 C {devices/lab_pin.sym} 1180 560 0 0 {name=l_MS4_g lab=KICK}
 C {devices/lab_pin.sym} 1220 590 0 1 {name=l_MS4_d lab=KICKB}
 C {devices/lab_pin.sym} 1220 560 0 1 {name=l_MS4_b lab=AVDD}
-T {weak inverter PMOS, because KICK only reaches AVDD less a threshold} 1260 540 0 0 0.2 0.2 {}
+T {weak inverter PMOS: it only holds the gate of MS6 and the source of MS7 at AVDD} 1260 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 720 0 0 {name=MS5 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 690 0 1 {name=l_MS5_d lab=KICKB}
 C {devices/lab_pin.sym} 1180 720 0 0 {name=l_MS5_g lab=KICK}
