@@ -34,7 +34,9 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 save v(sample) v(test_en) v(vin) v(vout) v(atest)
-tran 0.1n @STOP@ 0 20n
+* A 20 ns step limit stopped at the test hold edge at slow_cold with the
+* timestep too small; 5 ns passes it.
+tran 0.1n @STOP@ 0 5n
 wrdata @RECORD@ v(sample) v(test_en) v(vin) v(vout) v(atest)
 rusage totaltime
 .endc

@@ -367,3 +367,16 @@ The bandgap amplifier's offset also moves VB. Over the ten mismatch samples
 of the pedestal bench, VB at the operating point spans 1.50 to 1.92 V, and
 the 0.9 V hold step stays within 0.93 mV (pedestal bench at typical, sf_cold
 and fs_hot). No row judges VB in mismatch.
+
+17. Hold step following DVDD through the PMOS
+=============================================
+
+The boost rail made the NMOS charge independent of DVDD, but the PMOS gate
+still swings from 0 V to DVDD, and both its overlap charge and its channel
+charge grow with DVDD. At the crossings of the ranges the 0.9 V step moved
+from -0.110 mV at DVDD 1.98 V to -1.419 mV at DVDD 1.62 V (ss, -40 C,
+passives low), and reached +1.536 mV at ss, -40 C, DVDD 1.98 V with passives
+high, against the 1.5 mV row (``make crossings`` on the extracted core).
+Driving the PMOS gate inverter (MIP, MIN) from VB as well, as CC's inverter
+already is, would remove most of that dependence. It changes the drawn core
+and has not been tried. The miss stands in the pending list.

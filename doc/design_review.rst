@@ -27,8 +27,8 @@ it. A finding whose run does not exist yet names the later run.
      - A plain transmission gate has a dead band near 0.9 V at slow_cold and
        sf_cold, so the time constant reaches 4 to 300 ns at mid-code.
      - serious
-     - The NMOS gate is bootstrapped to VIN + DVDD in track. The sizing takes
-       the NMOS swing as VIN + DVDD.
+     - The NMOS gate is bootstrapped in track, first to VIN + DVDD and now to
+       VIN + VB (C4). The sizing takes the NMOS swing as VIN + VB.
      - ``tracking`` bench (tau_ns at 17 levels) at every corner in CI; ``sampling``
        at slow_cold and sf_cold.
    * - R2
@@ -142,14 +142,14 @@ the same form.
        gate-to-drain voltage exceed the 01v8 rating. The models do not break
        down, so no row would show it.
      - serious
-     - None yet. The settle bench prints the worst terminal pair of every
-       core device, and a row of the project's own holds it to 1.98 V. An
-       isolated p-well on the bootstrap's bottom plate was tried and not
-       kept: it stepped the well under HOLD at every hold edge (design
-       notes, note 5). g5v0d10v5 bootstrap devices with a slower NGATE edge
-       remain to be tried, before the core is drawn.
-     - ``settle`` prints core_stress_v, core_gate_bulk_v and
-       core_gate_channel_v at every corner; row ``core_terminal_stress``
+     - The settle bench prints the worst terminal pair of every core device,
+       and a row of the project's own holds it to 1.98 V. An isolated p-well
+       on the bootstrap's bottom plate was tried and not kept (design notes,
+       note 5). The bootstrap is now sequenced and its high-voltage parts are
+       g5v0d10v5 devices (notes 10 to 12); what remains are excursions of
+       the core's logic nodes above a 1.98 V DVDD (note 13).
+     - ``settle`` prints core_stress_v and, for the thick-oxide devices,
+       core_stress_hv_v at every corner; row ``core_terminal_stress``
        stays on the pending list.
    * - S2
      - The tester sees only TEST_EN, SAMPLE and ATEST, and an asynchronous
@@ -168,14 +168,12 @@ the same form.
 3. Recorded runs
 ================
 
-The runs below are not part of CI. Each was run once, and its result is
-recorded here.
-
-All runs below use the schematic netlists with the estimated wire loads, on
-the committed design, and were run on 2026-12-25.
+The runs below are not part of CI. Each was run once, on 2026-12-25, and its
+result is recorded here with the design that it ran on.
 
 R7, start-up device removed
-   The patch of fault ``bias_no_startup`` applied to a copy, then ``signoff
+   The patch of fault ``bias_no_startup`` applied to a copy of the design
+   with the NGATE-sensing start-up (design notes, note 7), then ``signoff
    sim`` of the startup bench at typical, slow_cold and fast_hot. The bias
    never reached its band from a forced zero-current start at any of the
    three corners (time_stuck_us 30, the run length). From the supply ramps
@@ -187,11 +185,14 @@ R7, start-up device removed
    fast_hot (startup bench in the full ``signoff run``).
 
 R8, ``make accuracy``
-   The pedestal bench at typical with reltol 1e-5 gave step_0v9_mv 0.2573,
-   and the same deck at reltol 1e-6 gave 0.2581: the figure moved by
-   0.0008 mV, within the script's 0.020 mV bound.
+   On the extracted core with Wn 5.6 um, the pedestal bench at typical with
+   reltol 1e-5 gave step_0v9_mv 0.0687, and the same deck at reltol 1e-6
+   gave 0.0682: the figure moved by 0.0005 mV, within the script's
+   0.020 mV bound.
 
 R13, ``benches/mux_unpowered.sp`` (``make recorded``)
+   Run before the switch core was reworked. test_mux and the bench have not
+   changed since.
    AVDD ramped up in 1 us and in 100 us, and held, with DVDD at 0 V and ATEST
    driven to AVDD. After the ramp the current through the mux was at most
    0.029 nA (fast_hot), which moves VOUT by at most 0.29 uV; AVDD drew
@@ -200,12 +201,96 @@ R13, ``benches/mux_unpowered.sp`` (``make recorded``)
    highest switch gate voltage in the mux was 1.01 V (slow_cold), against a
    3.0 to 3.6 V AVDD. Corners run: typical, slow_cold and fast_hot.
 
-Sizing bench at every corner (``make recorded``)
-   Algorithm 1 for Wp 11.7 um gives wn_um 1.595 at typical, 1.358 at
-   slow_cold, 2.117 at fast_hot, 0.916 at sf_cold and 3.548 at fs_hot, with
-   lov_n_um 0.043 to 0.099 and lov_p_um 0.0104 to 0.0158. The switch uses
-   1.82 um, the width at which the hold steps at sf_cold and fs_hot are equal
-   and opposite (design notes, note 3).
+Sizing bench on the extracted core
+   The sizing bench is now part of CI at every corner (row
+   ``sizing_fit_agreement``). Run by hand before the width was redrawn, at
+   typical, sf_cold and fs_hot with Wp 3 um and CC 1 x 1 um, it gave wn_um
+   5.533, 5.838 and 5.388, and the steps at the drawn 5.4 um agreed with the
+   fit within 0.003 mV. MN was redrawn at 5.6 um (design notes, note 15).
+
+Crossings of the ranges (``make crossings``)
+   Each block's shortest bench ran once at eight corners that cross the
+   specification's ranges: pedestal for hold_core and gate_driver,
+   stability for buffer_ota, startup for bias and boost for boost_ref, on
+   the extracted core, without mismatch. The table below gives the 0.9 V
+   hold step with its sign, the largest step over 0.5 to 1.3 V, the lowest
+   buffer phase margin, the bias start-up time, VB and the slower boost
+   start-up. Passives low or high means res and cap at that end.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Crossing
+        - 0.9 V step (mV)
+        - Span (mV)
+        - Buffer PM (deg)
+        - Bias start (us)
+        - VB (V)
+        - Boost start (us)
+      * - ss, -40 C, DVDD 1.98, AVDD 3.6, passives high
+        - +1.536, missed
+        - 1.793
+        - 87.9
+        - 0.12
+        - 1.795
+        - 3.02
+      * - ff, 125 C, DVDD 1.62, AVDD 3.0, passives low
+        - -1.086
+        - 1.477
+        - 72.8
+        - 0.09
+        - 1.777
+        - 3.92
+      * - ss, -40 C, DVDD 1.62, AVDD 3.0, passives low
+        - -1.419
+        - 1.511
+        - 76.9
+        - 0.51
+        - 1.792
+        - 4.29
+      * - ff, 125 C, DVDD 1.98, AVDD 3.6, passives high
+        - +1.366
+        - 1.840
+        - 80.7
+        - 0.12
+        - 1.793
+        - 4.75
+      * - ss, -40 C, DVDD 1.98, AVDD 3.0, passives low
+        - -0.110
+        - 0.189
+        - 76.9
+        - 0.51
+        - 1.792
+        - 4.29
+      * - ff, 125 C, DVDD 1.62, AVDD 3.6, passives high
+        - +0.535
+        - 1.107
+        - 80.7
+        - 0.12
+        - 1.778
+        - 4.75
+      * - tt, 27 C, DVDD 1.98, AVDD 3.0
+        - +0.528
+        - 0.947
+        - 80.9
+        - 0.25
+        - 1.797
+        - 5.30
+      * - tt, 27 C, DVDD 1.62, AVDD 3.6
+        - -0.632
+        - 0.797
+        - 80.6
+        - 0.10
+        - 1.801
+        - 2.59
+
+   Every other row of the four benches was met at every crossing. The
+   0.9 V step misses its 1.5 mV row at slow and cold with DVDD high, and
+   the stretch row at four crossings. Two causes add. The PMOS gate still
+   swings DVDD, so the step moves by about +3.6 mV per volt of DVDD
+   (design notes, note 17), and CC spreads over the cap corners (V2), which
+   moves the step by about 1.6 mV between passives low and high at slow and
+   cold. The miss stands in ``signoff/pending``.
 
 4. Review of the first cut
 ==========================
@@ -255,7 +340,7 @@ robust core are entered below.
      - The narrow NMOS set the time constant at the bottom of the span, and
        with it SFDR at fs_hot.
      - serious
-     - The NMOS is 4.6 um wide on a 1.8 V boost.
+     - The NMOS is 5.6 um wide on a 1.8 V boost (design notes, note 15).
      - ``tracking`` rows and ``sampling`` at every corner.
    * - C6
      - The stress figure counted the wrong pair and missed excursions of up to
@@ -282,8 +367,9 @@ robust core are entered below.
    * - C9
      - A layout mirrored about HOLD does not balance the coupling.
      - serious
-     - HOLD is shielded on both sides and above, and the width is refitted on
-       the extracted view.
+     - HOLD is shielded on both sides and above, each switch gate carries a
+       grounded strip between the HOLD and VIN columns (design notes, note
+       14), and the width is refitted on the extracted view (note 15).
      - Extracted rows; ``sizing`` on the extracted view.
    * - C10
      - The NMOS turned off 46 to 90 ps before the PMOS.

@@ -39,36 +39,49 @@ drives SEQ_TRACK and TEST_MODE.
 
 ## 1. Results
 
-The table below holds the worst figure of each row over the five corners, from the `signoff run signoff/escrow_hold.toml` of 2026-12-25 (verdict SIGNOFF OPEN), which CI's `make test` repeats. Every figure
-comes from the schematic netlists with estimated wire loads; no block is drawn yet, so the rows that the
-specification sets on the extracted core are still open on that count.
+The table below gives the worst figure of each row over the five locked corners, from the `signoff run
+signoff/escrow_hold.toml` of 2026-12-25 on this design (verdict SIGNOFF OPEN), which CI's `make test` repeats.
+Rows marked "extracted" ran with the capacitance extraction of the drawn hold_core and the other blocks'
+schematic netlists; rows marked "schematic" ran on blocks that are not drawn. The drawn core alone passes its own
+configuration, `signoff/hold_core.toml` (DRC, LVS, extraction, area 3357 um2, 0.9 V step of the core alone at
+most 0.55 mV at fast_hot).
 
-| Row | Limit | Worst figure | At | Status |
-|---|---|---|---|---|
-| hold_step_0v9 | at most 1.5 mV | 1.320 mV | fs_hot | met |
-| hold_step_0v9_mismatch | at most 1.5 mV | 0.294 mV | typical, 10 samples | met |
-| hold_step_span | at most 5 mV | 3.381 mV | fs_hot | met |
-| hold_step_0v9_stretch (stretch) | at most 0.75 mV | 1.320 mV | fs_hot | missed at sf_cold and fs_hot |
-| buffer_settling | at most 0.4 mV | 0.010 mV | fs_hot | met |
-| buffer_phase_margin | at least 55 deg | 72.6 deg | fast_hot | met |
-| sfdr | at least 60 dB | 60.66 dB | fs_hot | met |
-| function_typical (ENOB) | at least 9 bit | 10.54 bit | typical | met |
-| function (ENOB) | at least 9 bit | 9.77 bit | fs_hot | met |
-| power | at most 1.5 mW | 0.536 mW | typical | met |
-| droop | at most 1 mV | 0.091 mV | fast_hot | met |
-| bias_startup | at most 10 us | 0.148 us | slow_cold | met |
-| bias_startup_stuck (own row) | at most 10 us | 0.368 us | slow_cold | met |
-| test_pedestal_agreement | at most 0.3 mV | 0.079 mV | fast_hot | met |
-| test_droop_agreement | at most 0.3 mV | 0.0001 mV | fs_hot | met |
-| core_terminal_stress (own row) | at most 1.98 V | 3.140 V | sf_cold | missed, pending |
-| tracking_time_constant (own row) | at most 1.0 ns | 1.172 ns | fs_hot | missed, pending |
-| tracking_spread (own row) | at most 0.3 ns | 0.670 ns | fs_hot | missed, pending |
-| model_agreement, model_sfdr_1024 | | not measured | | the model is not built yet |
-| sequencer_bench, sequencer_reset | | not measured | | the sequencer bench is not built yet |
-| flow_setup_slack, flow_hold_slack, flow_drc_violations | | not measured | | the sequencer flow is not built yet |
+| Row | Limit | Worst figure | At | View | Status |
+|---|---|---|---|---|---|
+| hold_step_0v9 | at most 1.5 mV | 0.296 mV | fast_hot | extracted | met |
+| hold_step_0v9_mismatch | at most 1.5 mV | 0.925 mV | sf_cold, sample 6 of 10 | extracted | met |
+| hold_step_span | at most 5 mV | 0.666 mV | fs_hot | extracted | met |
+| hold_step_0v9_stretch (stretch) | at most 0.75 mV | 0.296 mV | fast_hot | extracted | met |
+| buffer_settling | at most 0.4 mV | 0.056 mV | fast_hot | extracted | met |
+| buffer_phase_margin | at least 55 deg | 72.6 deg | fast_hot | schematic | met |
+| sfdr | at least 60 dB | 73.98 dB | slow_cold | extracted | met |
+| function_typical (ENOB) | at least 9 bit | 12.18 bit | typical | extracted | met |
+| function (ENOB) | at least 9 bit | 11.21 bit | slow_cold | extracted | met |
+| power | at most 1.5 mW | 0.634 mW | typical | extracted | met |
+| droop | at most 1 mV | 0.698 mV | fast_hot | extracted | met |
+| bias_startup | at most 10 us | 0.517 us | slow_cold | schematic | met |
+| test_pedestal_agreement | at most 0.3 mV | 0.074 mV | fast_hot | extracted | met |
+| test_droop_agreement | at most 0.3 mV | 0 mV | every corner | extracted | met |
+| core_terminal_stress (own row) | at most 1.98 V | 2.055 V | sf_cold | extracted | missed, pending |
+| core_terminal_stress_sampling (own row) | at most 1.98 V | 2.055 V | sf_cold | extracted | missed, pending |
+| tracking_time_constant (own row) | at most 1.0 ns | 0.477 ns | fs_hot | extracted | met |
+| tracking_spread (own row) | at most 0.3 ns | 0.045 ns | slow_cold | extracted | met |
+| sizing_fit_agreement (own row) | at most 0.2 mV | 0.019 mV | slow_cold | extracted | met |
+| bias_startup_stuck (own row) | at most 10 us | 0.277 us | slow_cold | schematic | met |
+| boost_level (own row) | 1.764 to 1.836 V | 1.784 V | fs_hot | extracted | met |
+| boost_peak (own row) | at most 1.95 V | 1.841 V | fast_hot | extracted | met |
+| boost_startup (own row) | at most 10 us | 5.89 us | slow_cold | extracted | met |
+| boost_startup_stuck (own row) | at most 10 us | 5.84 us | slow_cold | extracted | met |
+| boost_startup_false (own row) | at most 10 us | 4.30 us | slow_cold | extracted | met |
+| boost_phase_margin (own row) | at least 45 deg | 66.8 deg | sf_cold | extracted | met |
+| model_agreement, model_sfdr_1024 | | not measured | | | the model is not built yet |
+| sequencer_bench, sequencer_reset | | not measured | | | the sequencer bench is not built yet |
+| flow_setup_slack, flow_hold_slack, flow_drc_violations | | not measured | | | the sequencer flow is not built yet |
 
-The phase margin with the ATEST load in test mode (phase_margin_test_deg, no row) is 46.9 to 60.9 deg over the
-corners, lowest at fast_hot. The five planted faults of the configuration were each caught in the same run.
+The five planted faults of the configuration were each caught in the same run, and the planted dummy gate on HOLD
+was caught by LVS in `signoff/hold_core.toml`. The crossings of the specification's ranges are run outside CI
+(`make crossings`); their results are in the design review, section 3. One of them misses a row: the 0.9 V step
+reaches 1.536 mV at ss, -40 C, DVDD 1.98 V with res and cap high.
 
 The rows that are not met, and the parts not yet built, are listed in `signoff/pending`, which `make test`
 prints.
