@@ -368,15 +368,25 @@ of the pedestal bench, VB at the operating point spans 1.50 to 1.92 V, and
 the 0.9 V hold step stays within 0.93 mV (pedestal bench at typical, sf_cold
 and fs_hot). No row judges VB in mismatch.
 
-17. Hold step following DVDD through the PMOS
-=============================================
+17. Hold step following DVDD (open)
+===================================
 
-The boost rail made the NMOS charge independent of DVDD, but the PMOS gate
-still swings from 0 V to DVDD, and both its overlap charge and its channel
-charge grow with DVDD. At the crossings of the ranges the 0.9 V step moved
-from -0.110 mV at DVDD 1.98 V to -1.419 mV at DVDD 1.62 V (ss, -40 C,
-passives low), and reached +1.536 mV at ss, -40 C, DVDD 1.98 V with passives
-high, against the 1.5 mV row (``make crossings`` on the extracted core).
-Driving the PMOS gate inverter (MIP, MIN) from VB as well, as CC's inverter
-already is, would remove most of that dependence. It changes the drawn core
-and has not been tried. The miss stands in the pending list.
+The boost rail made the NMOS channel charge independent of DVDD, yet the
+0.9 V step still moves by about +3.6 mV per volt of DVDD. At the crossings
+of the ranges it moved from -1.419 mV at DVDD 1.62 V to -0.110 mV at DVDD
+1.98 V (ss, -40 C, AVDD 3.0 V, passives low), and it reached +1.536 mV at
+ss, -40 C, DVDD 1.98 V with passives high, against the 1.5 mV row (``make
+crossings`` on the extracted core). The cap corner adds about 1.6 mV between
+passives low and high through the spread of CC (review of the robust core,
+V2).
+
+A first attempt drove the PMOS gate inverter (MIP) from VB, as CC's
+inverter already is, in a scratch copy of the schematic and the layout
+(the copy's drawing had two metal2 spacing errors, which do not change its
+capacitances). The step moved only to +1.472 mV and -1.405 mV at the two
+crossings above (pedestal bench on the copy's extraction), so the PMOS gate
+swing is not the main path. The remaining suspects are the timing of the
+turn-off, which DVDD sets through the cascode gate of MB8 and the inverters
+on TRK, and with it the share of the NMOS charge that the still-conducting
+PMOS returns to VIN (turnoff_skew_ps of the settle bench). They have not
+been isolated, and the miss stands in the pending list.

@@ -286,11 +286,11 @@ Crossings of the ranges (``make crossings``)
 
    Every other row of the four benches was met at every crossing. The
    0.9 V step misses its 1.5 mV row at slow and cold with DVDD high, and
-   the stretch row at four crossings. Two causes add. The PMOS gate still
-   swings DVDD, so the step moves by about +3.6 mV per volt of DVDD
-   (design notes, note 17), and CC spreads over the cap corners (V2), which
-   moves the step by about 1.6 mV between passives low and high at slow and
-   cold. The miss stands in ``signoff/pending``.
+   the stretch row at four crossings. Two effects add. The step moves by
+   about +3.6 mV per volt of DVDD, through a path not yet isolated (design
+   notes, note 17), and CC spreads over the cap corners (V2), which moves
+   the step by about 1.6 mV between passives low and high at slow and cold.
+   The miss stands in ``signoff/pending``.
 
 4. Review of the first cut
 ==========================
