@@ -267,7 +267,8 @@ moves the 0.9 V step by about 0.9 mV between cap low and cap high (V2).
 
 A bottom plate fed from VIN through a transmission gate alone rose with the
 track edge, before MB3 had joined NGATE to the top plate. TOP then stood
-2.1 V above NGATE (MB2 gate to source, MB3 drain to source) at sf_cold. MB4,
+2.1 V above NGATE (MB2 gate to source, MB3 drain to source) at sf_cold, in
+a scratch transient of that version of the core on the schematic. MB4,
 gated by NGATE, is back in series with the transmission gate, so the bottom
 plate rises only once NGATE is up.
 
@@ -276,12 +277,13 @@ plate rises only once NGATE is up.
 
 With MB1 switched off by a plain inverter of TRK, the bottom plate floated
 while NGATE took its charge from the top plate, and BOT fell to -0.38 V at
-sf_cold, which forward-biases the n+ diffusions on BOT. MB1 now follows XB,
+sf_cold in a scratch transient of that version on the schematic, which
+forward-biases the n+ diffusions on BOT. MB1 now follows XB,
 the NAND of TRK and a signal that NGATE is up. The first version took that
 signal from NCAS, the node under the cascode, which stops a threshold below
 DVDD: at fs and -40 C with DVDD 1.62 V it reached 0.71 V against a NAND
 threshold of 0.76 to 0.85 V, and the bottom plate stayed grounded for the
-whole track (V4). A thick-oxide NMOS with its gate on NGATE now pulls a node
+whole track (V4, from the review's reduced copy of the core). A thick-oxide NMOS with its gate on NGATE now pulls a node
 (SN) down once NGATE passes about 1 V, and SN is held high only while TRK is
 low, so the sense draws no current in track.
 
@@ -289,7 +291,8 @@ low, so the sense draws no current in track.
 =======================
 
 NGATE reaches VIN + VB, 3.1 V, in track. A 01v8 cascode with its gate on
-DVDD then saw 2.2 to 2.6 V from drain to source. MB8 is an nfet_g5v0d10v5,
+DVDD then saw 2.2 to 2.6 V from drain to source in a scratch transient of
+that version on the schematic. MB8 is an nfet_g5v0d10v5,
 which is rated for that, and the stress figure reports the thick-oxide
 devices apart.
 
@@ -299,8 +302,8 @@ devices apart.
 With the bootstrap sequenced (notes 10 and 11) and the cascode and NGATE
 sense on thick-oxide devices (note 12), no 01v8 device of the core sees
 VIN + VB any more. The settle bench on the extracted core gave a worst pair
-of 1.84 V at slow_cold and 1.88 V at typical, but 2.05 V at fast_hot and
-sf_cold, the two corners with DVDD at 1.98 V. A copy of the settle bench that
+of 1.82 to 1.88 V at fs_hot, slow_cold and typical, but 2.05 V at fast_hot
+and sf_cold, the two corners with DVDD at 1.98 V (CI run of 2026-12-25). A copy of the settle bench that
 lists every pair above 1.98 V, run at those two corners, found 51 pairs on
 21 devices at each corner, all on the core's own logic nodes and all within 75 mV
 of the rail. TRK itself reaches 2.02 to 2.03 V, pushed above DVDD by the gate
@@ -325,7 +328,8 @@ full finger width. The diffusion contacts now stand 0.33 um off the gate,
 each switch gate carries a grounded li and metal1 strip between the columns,
 and VIN crosses HOLD on metal2 over a grounded metal1 bridge. The extraction
 gives 0.047 fF from VIN to HOLD (Magic extraction of the redrawn core). The
-larger HOLD drain adds about 1 to 2 fF of junction capacitance on HOLD.
+larger HOLD drain adds about 1 to 2 fF of junction capacitance on HOLD, an
+estimate from the drain area and not a run.
 
 15. Width refitted on the extracted core
 ========================================
@@ -350,7 +354,8 @@ its current, all of it through R1A and R1B with both PNPs off. A and B then
 moved together, and the amplifier saw only its own offset. The start-up let
 go near 0.7 V on VREF, below the VREF of about 1.1 V at which the PNPs begin
 to conduct, and its half-on kick held that state. A nodeset towards the
-running state did not remove it (4 of 10 samples at sf_cold still stuck).
+running state did not remove it: 4 of the 10 samples still stuck (pedestal
+bench at sf_cold with the nodeset in the macro harness).
 
 The start-up now senses VREF through a tap at 0.75 VREF on RREF, with a weak,
 long NMOS (MS3, 1/4 um) against a pull-up (MS2) whose drive fades as VREF

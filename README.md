@@ -39,12 +39,12 @@ drives SEQ_TRACK and TEST_MODE.
 
 ## 1. Results
 
-The table below gives the worst figure of each row over the five locked corners, from the `signoff run
-signoff/escrow_hold.toml` of 2026-12-25 on this design (verdict SIGNOFF OPEN), which CI's `make test` repeats.
+The table below gives the worst figure of each row over the five locked corners, from `bash .ci/run` on a fresh
+clone of this design on 2026-12-25 (`signoff run signoff/escrow_hold.toml` ended in SIGNOFF OPEN).
 Rows marked "extracted" ran with the capacitance extraction of the drawn hold_core and the other blocks'
 schematic netlists; rows marked "schematic" ran on blocks that are not drawn. The drawn core alone passes its own
-configuration, `signoff/hold_core.toml` (DRC, LVS, extraction, area 3357 um2, 0.9 V step of the core alone at
-most 0.55 mV at fast_hot).
+configuration in the same run, `signoff/hold_core.toml` (DRC, LVS, extraction, area 3357 um2, 0.9 V step of the
+core alone at most 0.55 mV at fast_hot).
 
 | Row | Limit | Worst figure | At | View | Status |
 |---|---|---|---|---|---|
@@ -80,8 +80,8 @@ most 0.55 mV at fast_hot).
 
 The five planted faults of the configuration were each caught in the same run, and the planted dummy gate on HOLD
 was caught by LVS in `signoff/hold_core.toml`. The crossings of the specification's ranges are run outside CI
-(`make crossings`); their results are in the design review, section 3. One of them misses a row: the 0.9 V step
-reaches 1.536 mV at ss, -40 C, DVDD 1.98 V with res and cap high.
+(`make crossings`, once on 2026-12-25); their results are in the design review, section 3. One of them misses a
+row: the 0.9 V step reaches 1.536 mV at ss, -40 C, DVDD 1.98 V with res and cap high.
 
 The rows that are not met, and the parts not yet built, are listed in `signoff/pending`, which `make test`
 prints.
