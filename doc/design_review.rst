@@ -214,8 +214,9 @@ Crossings of the ranges (``make crossings``)
    stability for buffer_ota, startup for bias and boost for boost_ref, on
    the extracted core, without mismatch. The table below gives the 0.9 V
    hold step with its sign, the largest step over 0.5 to 1.3 V, the lowest
-   buffer phase margin, the bias start-up time, VB and the slower boost
-   start-up. Passives low or high means res and cap at that end.
+   buffer phase margin, the slower bias start-up from a supply ramp, VB,
+   and the slowest boost start-up from a supply ramp or from zero current.
+   Passives low or high means res and cap at that end.
 
    .. list-table::
       :header-rows: 1
