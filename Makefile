@@ -35,6 +35,13 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -s sequencer_cosim -o $@ $<
 
+# ---------------------------------------------------------------- sequencer
+
+.PHONY: sequencer
+
+sequencer:
+	tclsh scripts/sequencer.tcl
+
 # ---------------------------------------------------------------- layout
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -51,6 +58,21 @@ build/layout/hold_core.gds: layout/hold_core.tcl
 
 layout-png: layout
 	PDK_ROOT=$(PDK_ROOT) tclsh layout/hold_core_png.tcl
+
+# ---------------------------------------------------------------- plots
+
+.PHONY: plots
+
+# datasheet plots in doc/plots, from their own runs in build/plots
+plots: netlist layout
+	PDK_ROOT=$(PDK_ROOT) tclsh scripts/plots.tcl
+
+# ---------------------------------------------------------------- flow
+
+.PHONY: flow
+
+flow:
+	tclsh flow/flow.tcl
 
 # ---------------------------------------------------------------- checks
 

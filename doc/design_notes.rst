@@ -395,3 +395,16 @@ turn-off, which DVDD sets through the cascode gate of MB8 and the inverters
 on TRK, and with it the share of the NMOS charge that the still-conducting
 PMOS returns to VIN (turnoff_skew_ps of the settle bench). They have not
 been isolated, and the miss stands in the pending list.
+
+18. Pedestal added at power-up by the model
+===========================================
+
+The first cut of the real-number model applied its pedestal on every
+falling edge of the selected track signal. Before the sequencer leaves
+reset, TEST_MODE and SEQ_TRACK are unknown, so the selected signal is
+unknown too, and its first change to 0 counted as a hold edge. The model
+then added one pedestal to a value that had never been tracked. No figure
+showed it, because the sequencer bench runs the model at its default
+parameters, whose pedestal is zero, and it was found by reading the model.
+The model now takes only a change from 1 to 0 as a hold edge.
+

@@ -95,8 +95,13 @@ it. A finding whose run does not exist yet names the later run.
      - A quadratic pedestal model misses the kinked hold-step curve by up to
        0.4 mV.
      - serious
-     - Piecewise-linear pedestal with hinges, fitted at six levels.
-     - ``model`` bench, not built yet (pending).
+     - Piecewise-linear pedestal with one hinge at the PMOS cut-off, fitted
+       at six levels. The bootstrapped NMOS does not cut off in the span, so
+       it needs no hinge of its own. The buffer is modelled by gain, offset,
+       slew and one pole.
+     - ``model`` bench at every corner (row ``model_agreement`` at 0.5, 0.7,
+       0.9, 1.1 and 1.3 V, none of them fitted). ``tests/model.test`` on a
+       kinked curve with known coefficients, with two planted fit faults.
    * - R11
      - A beta multiplier on res_high_po spreads -42 % to +75 % over corners.
      - minor
@@ -119,7 +124,9 @@ it. A finding whose run does not exist yet names the later run.
      - minor
      - The datasheet states that the first sample after TEST_EN falls is not
        valid.
-     - Sequencer bench, not built yet (pending).
+     - ``sequencer`` bench: TEST_EN falls in track and in hold, with SAMPLE
+       high and low. The outputs must fall at once, and the second normal
+       sample after the exit is checked (row ``sequencer_bench``).
 
 2. Cases from a second review
 =============================
@@ -200,6 +207,19 @@ R13, ``benches/mux_unpowered.sp`` (``make recorded``)
    (fast_hot), moving VOUT by 91 uV at most while DVDD is still absent. The
    highest switch gate voltage in the mux was 1.01 V (slow_cold), against a
    3.0 to 3.6 V AVDD. Corners run: typical, slow_cold and fast_hot.
+
+Miller capacitor at a tenth of its value (fault ``miller_cap_tenth``)
+   CI catches the fault on ``buffer_phase_margin``, which fell to -0.91 deg
+   at fast_hot (``signoff run --only faults``). The same patch was applied
+   to the typical netlist and the model bench run on it by hand. The fitted
+   closed-loop bandwidth moved from 40.28 to 73.43 MHz, the slew rates from
+   27.4 to 37.9 V/us rising and from 37.6 to 81.0 V/us falling, and
+   held_error_mv reached 0.544 mV, because the buffer still rings 150 ns
+   after the hold edge. The clean figures are from ``signoff sim`` of the
+   model bench at typical. At fast_hot the patched buffer oscillates, HOLD
+   follows it by 4.8 mV, and the bench stops at its hold proof with no
+   figure. That is why the fault entry judges phase margin and not the
+   model's agreement, since a bench that stops is not a catch.
 
 Sizing bench on the extracted core
    The sizing bench is now part of CI at every corner (row

@@ -233,8 +233,12 @@ proc tester::check_tracked {tracked vin what} {
 proc tester::check_held {times vin out hold_edge_time what} {
     variable late_delay
     variable proof_end
-    set start [expr {$hold_edge_time + $late_delay}]
-    set stop  [expr {$hold_edge_time + $proof_end}]
+    return [check_window $times $vin $out [expr {$hold_edge_time + $late_delay}] \
+                [expr {$hold_edge_time + $proof_end}] $what]
+}
+
+# Hold proof over the window from start to stop of a record.
+proc tester::check_window {times vin out start stop what} {
     set inputs  [list [value_at $times $vin $start]]
     set outputs [list [value_at $times $out $start]]
     foreach t $times v $vin o $out {

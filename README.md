@@ -89,7 +89,8 @@ prints.
 ## 2. Usage
 
 The project needs the tools on the machine's PATH: ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog,
-tclsh 8.6 with tcllib and tcltest, and `signoff`, the project's sign-off command. Only a run of `signoff` whose
+OpenROAD and Yosys with OpenROAD-flow-scripts in `$FLOW_HOME`, tclsh 8.6 with tcllib and tcltest, and `signoff`,
+the project's sign-off command. The plots need gnuplot (Debian package gnuplot-nox). Only a run of `signoff` whose
 last line is `SIGNOFF PASS` is signed off. The commands are listed in the table below.
 
 | Command | What it does |
@@ -97,6 +98,9 @@ last line is `SIGNOFF PASS` is signed off. The commands are listed in the table 
 | `make` | Builds the netlists and the sequencer, then runs the sampling bench at the typical corner and prints SFDR, ENOB and power |
 | `make layout` | Draws hold_core with Magic into `build/layout/` |
 | `make layout-png` | Writes the picture of the drawn core, `doc/hold_core_layout.png` |
+| `make sequencer` | Runs the sequencer's self-checking testbench and its reset test in Icarus |
+| `make flow` | Places and routes the sequencer with the stock OpenROAD flow (sky130hd) and times it at the slow and fast corners |
+| `make plots` | Runs the benches behind the datasheet's plots and writes them into `doc/plots/` |
 | `make test` | Runs every tcltest suite, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `make accuracy` | Reruns the typical pedestal bench at reltol 1e-6 and fails if step_0v9_mv moves by more than 20 uV |
 | `make recorded` | Runs the unpowered-mux bench, which is kept out of CI; its result is recorded in the design review, section 3 |
@@ -114,8 +118,11 @@ The folders are listed in the table below.
 | `layout/` | Magic Tcl script that draws hold_core, and the script for its picture |
 | `spice/` | `track_hold.spice`, the hand-written top level with estimated wire loads |
 | `benches/` | ngspice testbenches, one per figure group, the macro harness `macro.inc` and the production-test template |
-| `scripts/` | Tcl measurements, the sizing script and the production-test script |
+| `scripts/` | Tcl measurements, the sizing, production-test and model-fit scripts, and the plot script |
 | `rtl/` | The test sequencer |
+| `model/` | The real-number SystemVerilog model of the macro |
+| `tb/` | SystemVerilog testbenches of the sequencer and of the model |
+| `flow/` | OpenROAD flow configuration, constraints and script of the sequencer |
 | `tests/` | tcltest suites, `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | The sign-off configurations, the locked limits and the pending list |
-| `doc/` | Design review, design notes and the layout picture |
+| `doc/` | Datasheet, design review, design notes, the plots and the layout picture |
