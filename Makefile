@@ -109,10 +109,14 @@ pending:
 accuracy: netlist rtl
 	tclsh scripts/accuracy.tcl
 
-# runs kept out of CI, whose results are recorded in the design review
+# runs kept out of CI, whose results are recorded in the design review and
+# the datasheet
 recorded: netlist rtl
 	@for corner in typical slow_cold fast_hot; do \
 	  signoff sim $(CONFIG) mux_unpowered --corner $$corner -j 1 --out build/signoff/mux_$$corner || exit 1; \
+	done
+	@for corner in typical fast_hot; do \
+	  signoff sim $(CONFIG) noise --corner $$corner --samples 0 -j 1 --out build/signoff/noise_$$corner || exit 1; \
 	done
 
 # each block's shortest bench at the crossings of the specification's ranges,
