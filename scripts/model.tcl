@@ -5,6 +5,7 @@
 set root [pwd]
 source [file join $root scripts model_fit.tcl]
 source [file join $root scripts spectrum.tcl]
+source [file join $root scripts deck.tcl]
 
 proc fail {message} {
     puts stderr "model: $message"
@@ -35,16 +36,8 @@ foreach path [list $header $netlist $model $levels_bench $sine_bench \
     }
 }
 
-set vdd {}
-if {[info exists env(SIGNOFF_VDD)]} {
-    set vdd $env(SIGNOFF_VDD)
-} else {
-    set channel [open $header r]
-    regexp -nocase {\.param\s+vdd\s*=\s*\{?([0-9.eE+-]+)} [read $channel] -> vdd
-    close $channel
-}
-if {![string is double -strict $vdd] || $vdd <= 0} {
-    fail "no DVDD value in SIGNOFF_VDD or $header"
+if {[catch {deck::dvdd $header} vdd]} {
+    fail $vdd
 }
 
 # ---------------------------------------------------------------- timing
@@ -92,22 +85,6 @@ proc vin_pwl {start moves} {
     return $points
 }
 
-proc wrap {points} {
-    set text ""
-    set line "+"
-    foreach {t v} $points {
-        append line [format " %.12g %.9g" $t $v]
-        if {[string length $line] > 70} {
-            append text $line "\n"
-            set line "+"
-        }
-    }
-    if {$line ne "+"} {
-        append text $line "\n"
-    }
-    return [string trimright $text "\n"]
-}
-
 # Levels held for three clocks each and read at the third hold edge; VIN
 # moves to the next level inside that hold.
 proc level_stimulus {levels after} {
@@ -131,37 +108,19 @@ proc level_stimulus {levels after} {
 
 # ---------------------------------------------------------------- runs
 
-proc fill {template path map} {
-    set channel [open $template r]
-    set text [read $channel]
-    close $channel
-    set text [string map $map $text]
-    if {[regexp {@[A-Z_]+@} $text missing]} {
-        fail "$template leaves $missing unfilled"
-    }
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
-# The templates reach macro.inc, and macro.inc the top level, through ROOT.
-proc simulate {deck log} {
-    set ::env(ROOT) $::root
-    if {[catch {exec ngspice -b -o $log $deck 2>@1} message]} {
-        fail "ngspice failed on $deck: $message (see $log)"
-    }
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
-    foreach pattern {{^Error} {[Tt]imestep too small} {simulation\(s\) aborted} {doAnalyses}} {
-        if {[regexp -line $pattern $text line]} {
-            fail "ngspice reported \"$line\" on $deck (see $log)"
-        }
-    }
-}
-
-proc record {path names} {
-    if {[catch {tester::read_record $path $names} result]} {
+# Fill a template of benches/, run it and read its record.
+proc run {name map names} {
+    global root folder header netlist
+    set deck   [file join $folder $name.sp]
+    set log    [file join $folder $name.log]
+    set path   [file join $folder $name.txt]
+    file delete -force $path
+    if {[catch {
+        deck::fill [file join $root benches $name.sp] $deck [concat \
+            [list @HEADER@ $header @NETLIST@ $netlist @RECORD@ $path] $map]
+        deck::simulate $root $deck $log
+        tester::read_record $path $names
+    } result]} {
         fail $result
     }
     return $result
@@ -229,17 +188,10 @@ foreach level $droop_levels {
 }
 set core_stop [expr {$time + 100e-9}]
 
-set deck   [file join $folder model_core.sp]
-set log    [file join $folder model_core.log]
-set path   [file join $folder model_core.txt]
-file delete -force $path
-fill [file join $root benches model_core.sp] $deck [list \
-    @HEADER@ $header @NETLIST@ $netlist @RECORD@ $path \
-    @VIN@ [wrap [vin_pwl [dict get $core start] $moves]] \
-    @SAMPLE@ [wrap [sample_pwl $rises]] \
-    @STOP@ [format %.9g $core_stop]]
-simulate $deck $log
-set rec [record $path {v(sample) v(vin) v(hold)}]
+set rec [run model_core [list \
+    @VIN@    [deck::wrap [vin_pwl [dict get $core start] $moves]] \
+    @SAMPLE@ [deck::wrap [sample_pwl $rises]] \
+    @STOP@   [format %.9g $core_stop]] {v(sample) v(vin) v(hold)}]
 set edges [hold_edges $rec]
 set times [dict get $rec time]
 set hold  [dict get $rec v(hold)]
@@ -296,15 +248,9 @@ go 0.9 1e-9 2e-6
 set small_step [expr {[go [expr {0.9 + $track_step}] 20e-12 1e-6] - 20e-12}]
 set buffer_stop [lindex $input end-1]
 
-set deck [file join $folder model_buffer.sp]
-set log  [file join $folder model_buffer.log]
-set path [file join $folder model_buffer.txt]
-file delete -force $path
-fill [file join $root benches model_buffer.sp] $deck [list \
-    @HEADER@ $header @NETLIST@ $netlist @RECORD@ $path \
-    @INPUT@ [wrap $input] @STOP@ [format %.9g $buffer_stop]]
-simulate $deck $log
-set rec [record $path {v(inp) v(vout)}]
+set rec [run model_buffer [list \
+    @INPUT@ [deck::wrap $input] \
+    @STOP@  [format %.9g $buffer_stop]] {v(inp) v(vout)}]
 set times [dict get $rec time]
 set vout  [dict get $rec v(vout)]
 set buffer_inputs {}
@@ -363,17 +309,10 @@ close $channel
 
 set compare [level_stimulus $compare_levels $compare_after]
 set compare_stop [expr {[lindex [dict get $compare reads] end] + 300e-9}]
-set deck [file join $folder model_macro.sp]
-set log  [file join $folder model_macro.log]
-set path [file join $folder model_macro.txt]
-file delete -force $path
-fill [file join $root benches model_macro.sp] $deck [list \
-    @HEADER@ $header @NETLIST@ $netlist @RECORD@ $path \
-    @VIN@ [wrap [vin_pwl [dict get $compare start] [dict get $compare moves]]] \
-    @SAMPLE@ [wrap [sample_pwl [dict get $compare rises]]] \
-    @STOP@ [format %.9g $compare_stop]]
-simulate $deck $log
-set rec [record $path {v(sample) v(vin) v(vout)}]
+set rec [run model_macro [list \
+    @VIN@    [deck::wrap [vin_pwl [dict get $compare start] [dict get $compare moves]]] \
+    @SAMPLE@ [deck::wrap [sample_pwl [dict get $compare rises]]] \
+    @STOP@   [format %.9g $compare_stop]] {v(sample) v(vin) v(vout)}]
 set edges [hold_edges $rec]
 set transistor {}
 set read_times {}

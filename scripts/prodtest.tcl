@@ -4,6 +4,7 @@
 
 set root [pwd]
 source [file join $root scripts tester.tcl]
+source [file join $root scripts deck.tcl]
 
 proc fail {message} {
     puts stderr "prodtest: $message"
@@ -35,16 +36,8 @@ if {[file mtime $vvp] < [file mtime $rtl]} {
 }
 
 # DVDD sets the logic thresholds of the tester
-set vdd {}
-if {[info exists env(SIGNOFF_VDD)]} {
-    set vdd $env(SIGNOFF_VDD)
-} else {
-    set channel [open $header r]
-    regexp -nocase {\.param\s+vdd\s*=\s*\{?([0-9.eE+-]+)} [read $channel] -> vdd
-    close $channel
-}
-if {![string is double -strict $vdd] || $vdd <= 0} {
-    fail "no DVDD value in SIGNOFF_VDD or $header"
+if {[catch {deck::dvdd $header} vdd]} {
+    fail $vdd
 }
 set threshold [expr {$vdd/2.0}]
 
@@ -97,63 +90,31 @@ proc vin_pwl {level} {
                 $up2 $level [expr {$up2 + $step_edge}] $high]
 }
 
-proc wrap {points} {
-    set text ""
-    set line "+"
-    foreach {t v} $points {
-        append line [format " %.9g %.6g" $t $v]
-        if {[string length $line] > 70} {
-            append text $line "\n"
-            set line "+"
-        }
-    }
-    if {$line ne "+"} {
-        append text $line "\n"
-    }
-    return $text
-}
-
 # ---------------------------------------------------------------- deck
 
 proc write_deck {level path record} {
     global header netlist template vvp edge test_en_at stop
-    set channel [open $template r]
-    set text [read $channel]
-    close $channel
-    set text [string map [list \
+    set map [list \
         @LEVEL@      $level \
         @HEADER@     $header \
         @NETLIST@    $netlist \
-        @VIN@        [string trimright [wrap [vin_pwl $level]] \n] \
-        @SAMPLE@     [string trimright [wrap [sample_pwl]] \n] \
+        @VIN@        [deck::wrap [vin_pwl $level]] \
+        @SAMPLE@     [deck::wrap [sample_pwl]] \
         @TEST_EN@    [format %.9g $test_en_at] \
         @TEST_EN_UP@ [format %.9g [expr {$test_en_at + $edge}]] \
         @VVP@        $vvp \
         @STOP@       [format %.9g $stop] \
-        @RECORD@     $record] $text]
-    if {[regexp {@[A-Z_]+@} $text missing]} {
-        fail "the deck template leaves $missing unfilled"
+        @RECORD@     $record]
+    if {[catch {deck::fill $template $path $map} message]} {
+        fail $message
     }
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
 }
 
 # ---------------------------------------------------------------- runs
 
-# The template reaches macro.inc, and macro.inc the top level, through ROOT.
 proc simulate {deck log} {
-    set ::env(ROOT) $::root
-    if {[catch {exec ngspice -b -o $log $deck 2>@1} message]} {
-        fail "ngspice failed on $deck: $message (see $log)"
-    }
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
-    foreach pattern {{^Error} {[Tt]imestep too small} {simulation\(s\) aborted} {doAnalyses}} {
-        if {[regexp -line $pattern $text line]} {
-            fail "ngspice reported \"$line\" on $deck (see $log)"
-        }
+    if {[catch {deck::simulate $::root $deck $log} message]} {
+        fail $message
     }
 }
 
