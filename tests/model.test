@@ -208,5 +208,11 @@ test model-4.2 {the bench fails on a garbled netlist} -setup {
     list $code [string match "*held_error_mv*" $message]
 } -result {1 0}
 
+set passed $::tcltest::numTests(Passed)
+set failed $::tcltest::numTests(Failed)
 cleanupTests
 file delete -force $scratch
+puts "$passed passed, $failed failed"
+if {$failed > 0} {
+    exit 1
+}
