@@ -11,12 +11,13 @@ pedestal: hold step of the whole macro at five DC input levels
 .csparam vhalf = {vdd/2}
 
 * stimulus
-* Each level is held for three cycles and read at the third hold edge. The
+* Each level is held for two cycles and read at the second hold edge. The
 * input then moves by 200 mV at hold edge + 170 ns, inside that hold, to prove
-* that the switch is open.
+* that the switch is open. Three cycles a level gave the same steps to 1 uV
+* at the five corners and in the worst mismatch sample.
 vsample sample_src 0 pulse(0 {vdd} {tfirst} 200p 200p 249.8n {tcycle})
-vvin vin_src 0 pwl(0 0.5 1.52u 0.5 1.525u 0.7 3.02u 0.7 3.025u 0.9
-+ 4.52u 0.9 4.525u 1.1 6.02u 1.1 6.025u 1.3 7.52u 1.3 7.525u 1.1)
+vvin vin_src 0 pwl(0 0.5 1.02u 0.5 1.025u 0.7 2.02u 0.7 2.025u 0.9
++ 3.02u 0.9 3.025u 1.1 4.02u 1.1 4.025u 1.3 5.02u 1.3 5.025u 1.1)
 vseq  seq_track_src 0 0
 vmode test_mode_src 0 0
 
@@ -26,9 +27,9 @@ vmode test_mode_src 0 0
 
 .control
 save v(vout) v(vin) v(sample)
-tran 0.5n 7.6u
+tran 0.5n 5.1u
 
-* readings at the third hold edge of each level
+* readings at the second hold edge of each level
 let level = vector(5)
 let level[0] = 0.5
 let level[1] = 0.7
@@ -38,7 +39,7 @@ let level[4] = 1.3
 let signed = vector(5)
 let holds = 0
 let index = 0
-foreach fall 3 6 9 12 15
+foreach fall 2 4 6 8 10
   let tedge = 1e9
   let vedge = 1e9
   let vread = -1e9

@@ -85,8 +85,8 @@ proc vin_pwl {start moves} {
     return $points
 }
 
-# Levels held for three clocks each and read at the third hold edge; VIN
-# moves to the next level inside that hold.
+# Levels held for two clocks each and read at the second hold edge, as in
+# the pedestal bench. VIN moves to the next level inside that hold.
 proc level_stimulus {levels after} {
     global period first ramp move_delay
     set rises {}
@@ -94,8 +94,8 @@ proc level_stimulus {levels after} {
     set reads {}
     set index 0
     foreach level $levels {
-        for {set k 0} {$k < 3} {incr k} {
-            lappend rises [expr {$first + (3*$index + $k)*$period}]
+        for {set k 0} {$k < 2} {incr k} {
+            lappend rises [expr {$first + (2*$index + $k)*$period}]
         }
         set fall [expr {[lindex $rises end] + $period/2}]
         lappend reads $fall
