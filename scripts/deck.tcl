@@ -4,6 +4,18 @@
 
 namespace eval deck {}
 
+# Header, netlist and run folder that signoff hands to a command bench
+proc deck::inputs {} {
+    set result {}
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
+        if {![info exists ::env($name)] || $::env($name) eq ""} {
+            error "$name is not set"
+        }
+        lappend result [file normalize $::env($name)]
+    }
+    return $result
+}
+
 # DVDD of the corner, from SIGNOFF_VDD or the header's vdd parameter
 proc deck::dvdd {header} {
     set vdd {}

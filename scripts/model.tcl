@@ -14,14 +14,10 @@ proc fail {message} {
 
 # ---------------------------------------------------------------- inputs
 
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
-    if {![info exists env($name)] || $env($name) eq ""} {
-        fail "$name is not set"
-    }
+if {[catch {deck::inputs} inputs]} {
+    fail $inputs
 }
-set header  [file normalize $env(SIGNOFF_HEADER)]
-set netlist [file normalize $env(SIGNOFF_NETLIST)]
-set folder  [file normalize $env(SIGNOFF_DIR)]
+lassign $inputs header netlist folder
 set model   [file join $root model track_hold.sv]
 set levels_bench [file join $root tb model_levels_tb.sv]
 set sine_bench   [file join $root tb model_sine_tb.sv]

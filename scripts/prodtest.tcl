@@ -13,14 +13,10 @@ proc fail {message} {
 
 # ---------------------------------------------------------------- inputs
 
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
-    if {![info exists env($name)] || $env($name) eq ""} {
-        fail "$name is not set"
-    }
+if {[catch {deck::inputs} inputs]} {
+    fail $inputs
 }
-set header  [file normalize $env(SIGNOFF_HEADER)]
-set netlist [file normalize $env(SIGNOFF_NETLIST)]
-set folder  [file normalize $env(SIGNOFF_DIR)]
+lassign $inputs header netlist folder
 set template [file join $root benches prodtest.sp]
 set macro    [file join $root benches macro.inc]
 set rtl     [file join $root rtl sequencer.sv]
