@@ -40,7 +40,7 @@ drives SEQ_TRACK and TEST_MODE.
 ## 1. Results
 
 The table below gives the worst figure of each row over the five locked corners, from `bash .ci/run` on a fresh
-clone of commit @COMMIT@ on 2026-12-26 (`signoff run signoff/escrow_hold.toml` ended in SIGNOFF OPEN).
+clone of commit 9ca3b0a on 2026-12-26 (`signoff run signoff/escrow_hold.toml` ended in SIGNOFF OPEN).
 Rows marked "extracted" ran with the capacitance extraction of the drawn hold_core and the other blocks'
 schematic netlists; rows marked "schematic" ran on blocks that are not drawn. The drawn core alone passes its own
 configuration in the same run, `signoff/hold_core.toml` (DRC, LVS, extraction, area 3357 um2, 0.9 V step of the
@@ -74,7 +74,7 @@ core alone at most 0.55 mV at fast_hot).
 | boost_startup_stuck (own row) | at most 10 us | 5.84 us | slow_cold | extracted | met |
 | boost_startup_false (own row) | at most 10 us | 4.30 us | slow_cold | extracted | met |
 | boost_phase_margin (own row) | at least 45 deg | 66.8 deg | sf_cold | extracted | met |
-| model_agreement | at most 0.3 mV | @MA@ mV | slow_cold | model against extracted | met |
+| model_agreement | at most 0.3 mV | 0.047 mV | slow_cold | model against extracted | met |
 | model_sfdr_1024 (stretch) | at least 70 dB | 73.2 dB | typical | model | met |
 | sequencer_bench | no failure | 0 | no corner | RTL and model | met |
 | sequencer_reset | no unknown output | 0 | no corner | RTL | met |
