@@ -58,8 +58,9 @@ set track_step     10e-3
 
 # ---------------------------------------------------------------- stimulus
 
-# A stimulus is a dict: rises (SAMPLE rising edges, each high for half a
-# period), moves (VIN changes as time, level, edge) and stop.
+# A stimulus is a dict: start (the first VIN level), rises (SAMPLE rising
+# edges, each high for half a period), moves (VIN changes as time, level,
+# ramp) and reads (the hold edges that are read).
 proc sample_pwl {rises} {
     global period sample_edge vdd
     set points [list 0 0]
@@ -274,7 +275,7 @@ if {[catch {
 if {[catch {modelfit::pedestal $fit_inputs $pedestals} pedestal]} {
     fail "pedestal fit: $pedestal"
 }
-if {[catch {modelfit::line [lrange $droop_levels 0 end] $droop_rates} droop]} {
+if {[catch {modelfit::line $droop_levels $droop_rates} droop]} {
     fail "droop fit: $droop"
 }
 set droop_0v9 [expr {[dict get $droop offset] + 0.9*[dict get $droop gain]}]

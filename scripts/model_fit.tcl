@@ -101,7 +101,6 @@ proc modelfit::Residual {fit levels values} {
 # level, so that the hinge bends the line inside the data and never turns
 # into a second offset. Returns a dict: ped_0v9, slope, knee, bend, rms.
 proc modelfit::pedestal {levels values} {
-    variable reference
     variable knee_step
     Numbers levels $levels 5
     Numbers pedestals $values 5
@@ -204,30 +203,30 @@ proc modelfit::First {times values level start rising} {
     error [format "no crossing of %.6g V after %.6g us" $level [expr {$start*1e6}]]
 }
 
-# One-pole time constant from the 10 % and 90 % points of a step response
-# from before to after, starting at start.
-proc modelfit::step_tau {times values start before after} {
+# Time from the 10 % point of a step from before to after, starting at
+# start, to the point at share of the swing, and the swing itself.
+proc modelfit::Rise {times values start before after share} {
     set swing [expr {$after - $before}]
     if {abs($swing) < 1e-6} {
         error "step of [format %.3g $swing] V is too small to time"
     }
     set rising [expr {$swing > 0}]
     set t10 [First $times $values [expr {$before + 0.1*$swing}] $start $rising]
-    set t90 [First $times $values [expr {$before + 0.9*$swing}] $t10 $rising]
-    return [expr {($t90 - $t10)/log(9.0)}]
+    set end [First $times $values [expr {$before + $share*$swing}] $t10 $rising]
+    return [list [expr {$end - $t10}] $swing]
+}
+
+# One-pole time constant from the 10 % and 90 % points of a step response
+proc modelfit::step_tau {times values start before after} {
+    lassign [Rise $times $values $start $before $after 0.9] rise
+    return [expr {$rise/log(9.0)}]
 }
 
 # Slew rate over 10 % to 50 % of a large step, before a slewing amplifier
 # reaches its linear settling.
 proc modelfit::slew {times values start before after} {
-    set swing [expr {$after - $before}]
-    if {abs($swing) < 1e-6} {
-        error "step of [format %.3g $swing] V is too small to time"
-    }
-    set rising [expr {$swing > 0}]
-    set t10 [First $times $values [expr {$before + 0.1*$swing}] $start $rising]
-    set t50 [First $times $values [expr {$before + 0.5*$swing}] $t10 $rising]
-    return [expr {0.4*abs($swing)/($t50 - $t10)}]
+    lassign [Rise $times $values $start $before $after 0.5] rise swing
+    return [expr {0.4*abs($swing)/$rise}]
 }
 
 # Mean slope of a record from start to stop.
@@ -235,27 +234,4 @@ proc modelfit::rate {times values start stop} {
     set first [tester::value_at $times $values $start]
     set last  [tester::value_at $times $values $stop]
     return [expr {($last - $first)/($stop - $start)}]
-}
-
-# ---------------------------------------------------------------- figures
-
-# Lines "name = number" of a simulation log, each name exactly once.
-proc modelfit::figures {text names} {
-    set result [dict create]
-    foreach line [split $text "\n"] {
-        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
-            if {$name ni $names} continue
-            if {[dict exists $result $name]} {
-                error "$name is printed twice"
-            }
-            Numbers $name [list $value]
-            dict set result $name $value
-        }
-    }
-    foreach name $names {
-        if {![dict exists $result $name]} {
-            error "$name is missing"
-        }
-    }
-    return $result
 }

@@ -156,27 +156,11 @@ test model-2.7 {droop rate of a straight record} -body {
 
 # ---------------------------------------------------------------- results
 
-test model-3.1 {figures of a log come back} -body {
-    modelfit::figures "noise\nalpha = 1.5\n beta = -2e-3 \n" {alpha beta}
-} -result {alpha 1.5 beta -2e-3}
-
-test model-3.2 {a missing figure fails} -body {
-    modelfit::figures "alpha = 1.5\n" {alpha beta}
-} -returnCodes error -result {beta is missing}
-
-test model-3.3 {a garbled figure fails} -body {
-    modelfit::figures "alpha = 1.5x\nbeta = 2\n" {alpha beta}
-} -returnCodes error -match glob -result {*non-number*}
-
-test model-3.4 {a figure printed twice fails} -body {
-    modelfit::figures "alpha = 1\nalpha = 2\n" {alpha}
-} -returnCodes error -result {alpha is printed twice}
-
-test model-3.5 {a missing record fails} -body {
+test model-3.1 {a missing record fails} -body {
     tester::read_record [file join $scratch none.txt] {v(hold)}
 } -returnCodes error -match glob -result {*missing*}
 
-test model-3.6 {a garbled record fails} -setup {
+test model-3.2 {a garbled record fails} -setup {
     set path [makeFile "time v(hold)\n0 0.9\n1e-9 0.9x\n2e-9 0.9\n" garbled.txt]
 } -body {
     tester::read_record $path {v(hold)}
