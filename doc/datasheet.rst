@@ -197,7 +197,7 @@ push the hold step the same way as its skew.
 =============================
 
 The figures in this section come from the CI run, ``bash .ci/run`` on a
-fresh clone of commit 9ca3b0a on 2026-12-26, which ran ``signoff run`` on
+fresh clone of commit a1b42b7 on 2026-12-26, which ran ``signoff run`` on
 every configuration. Min and max are taken over the five corners of
 section 3, and typ is the typical corner. The view column says what was
 simulated. "Extracted" means that the drawn hold_core was simulated from

@@ -40,7 +40,7 @@ drives SEQ_TRACK and TEST_MODE.
 ## 1. Results
 
 The table below gives the worst figure of each row over the five locked corners, from `bash .ci/run` on a fresh
-clone of commit 9ca3b0a on 2026-12-26 (`signoff run signoff/escrow_hold.toml` ended in SIGNOFF OPEN).
+clone of commit a1b42b7 on 2026-12-26 (`signoff run signoff/escrow_hold.toml` ended in SIGNOFF OPEN).
 Rows marked "extracted" ran with the capacitance extraction of the drawn hold_core and the other blocks'
 schematic netlists; rows marked "schematic" ran on blocks that are not drawn. The drawn core alone passes its own
 configuration in the same run, `signoff/hold_core.toml` (DRC, LVS, extraction, area 3357 um2, 0.9 V step of the
