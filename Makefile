@@ -16,7 +16,7 @@ TESTS    := $(sort $(wildcard tests/*.test))
 
 # ---------------------------------------------------------------- main job
 
-all: netlist rtl
+all: netlist rtl layout
 	signoff sim $(CONFIG) sampling --corner typical --out build/signoff/main
 
 # ---------------------------------------------------------------- build

@@ -30,23 +30,26 @@ let xb    = v(xdut.xcore.xb)
 let ym    = v(xdut.xcore.ym)
 let sn    = v(xdut.xcore.sn)
 let up    = v(xdut.xcore.up)
-let cp    = v(xdut.xcore.cp)
+let trkv  = v(xdut.xcore.trkv)
+let hldv  = v(xdut.xcore.hldv)
+let cy    = v(xdut.xcore.cy)
+let cym   = v(xdut.xcore.cym)
 let gnd   = vin*0
 
 * 01v8 devices: kind 1 NMOS, 0 PMOS
-set stress_name   = ( MN    MND1  MB4   MB4N  MB5   MB7   MB9   MB1   MB10  MXN   MYN1  MYN2  MUN   MCN   MIN   MP    MPD1  MB2   MB3   MB4P  MB6   MXP   MYP1  MYP2  MSP   MUP   MCP   MIP   )
-set stress_kind   = ( 1     1     1     1     1     1     1     1     1     1     1     1     1     1     1     0     0     0     0     0     0     0     0     0     0     0     0     0     )
-set stress_drain  = ( hold  vin   bot   bmid  pboot pboot ncas  bot   bmid  x     xb    ym    up    cp    pgate hold  vin   vb    ngate bmid  pboot x     xb    xb    sn    up    cp    pgate )
-set stress_gate   = ( ngate gnd   ngate trk   ngate trk   x     xb    xb    trk   up    trk   sn    trk   trk   pgate dvdd  ngate pboot trkb  trk   trk   trk   up    trk   sn    trk   trk   )
-set stress_source = ( vin   vin   bmid  vin   bot   bot   gnd   gnd   gnd   gnd   ym    gnd   gnd   gnd   gnd   vin   vin   top   top   vin   dvdd  dvdd  dvdd  dvdd  dvdd  dvdd  vb    dvdd  )
-set stress_body   = ( gnd   gnd   gnd   gnd   gnd   gnd   gnd   gnd   gnd   gnd   gnd   gnd   gnd   gnd   gnd   dvdd  dvdd  top   top   dvdd  dvdd  dvdd  dvdd  dvdd  dvdd  dvdd  vb    dvdd  )
+set stress_name   = ( MN    MND1  MC    MCV   MB4   MB4N  MB5   MB7   MB9   MB1   MB10  MXN   MYN1  MYN2  MUN   MIN   MLN1  MLN2  MP    MPD1  MB2   MB3   MB4P  MB6   MB11  MXP   MYP1  MYP2  MSP   MUP   MIP   MLP1  MLP2  MCP1  MCP2  )
+set stress_kind   = ( 1     1     1     1     1     1     1     1     1     1     1     1     1     1     1     1     1     1     0     0     0     0     0     0     0     0     0     0     0     0     0     0     0     0     0     )
+set stress_drain  = ( hold  vin   cy    cy    bot   bmid  pboot pboot ncas  bot   bmid  x     xb    ym    up    pgate hldv  trkv  hold  vin   vb    ngate bmid  pboot ncas  x     xb    xb    sn    up    pgate hldv  trkv  cym   cy    )
+set stress_gate   = ( ngate gnd   hold  ngate ngate trk   ngate trkv  x     xb    xb    trkv  up    trkv  sn    trkv  trk   trkb  pgate dvdd  ngate pboot trkb  trkv  x     trkv  trkv  up    trkv  sn    trkv  trkv  hldv  trkv  up    )
+set stress_source = ( vin   vin   cy    vin   bmid  vin   bot   bot   gnd   gnd   gnd   gnd   ym    gnd   gnd   gnd   gnd   gnd   vin   vin   top   top   vin   vb    vb    vb    vb    vb    vb    vb    vb    vb    vb    vb    cym   )
+set stress_body   = ( gnd   gnd   gnd   gnd   gnd   gnd   gnd   gnd   gnd   gnd   gnd   gnd   gnd   gnd   gnd   gnd   gnd   gnd   dvdd  dvdd  top   top   dvdd  vb    vb    vb    vb    vb    vb    vb    vb    vb    vb    vb    vb    )
 set stress_pair   = ( gate-source gate-drain drain-source gate-body )
 
 * worst pair of every device
 let stress_worst = 0
 let stress_at = 0
 let stress_index = 1
-repeat 28
+repeat 35
   set k = "$&stress_index"
   let vd = $stress_drain[$k]
   let vg = $stress_gate[$k]
@@ -81,16 +84,11 @@ if plates gt stress_worst
   let stress_worst = plates
   let stress_at = -1
 end
-let plates = vecmax(abs(hold - cp))
-if plates gt stress_worst
-  let stress_worst = plates
-  let stress_at = -2
-end
 
 * thick-oxide cascode and NGATE sense, rated for 5 V and reported apart
 let hv = vecmax(abs(ngate - ncas))
-let hv = max(hv, vecmax(abs(dvdd - ncas)))
-let hv = max(hv, vecmax(abs(dvdd - ngate)))
+let hv = max(hv, vecmax(abs(x - ncas)))
+let hv = max(hv, vecmax(abs(x - ngate)))
 let hv = max(hv, vecmax(abs(ngate - sn)))
 let hv = max(hv, vecmax(abs(ngate)))
 

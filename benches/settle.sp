@@ -46,7 +46,8 @@ vmode   test_mode_src 0 0
 save v(vout) v(vin) v(sample) v(dvdd) v(xdut.hold) v(xdut.trk) v(xdut.trkb) v(xdut.vb)
 + v(xdut.xcore.ngate) v(xdut.xcore.pgate) v(xdut.xcore.top) v(xdut.xcore.bot)
 + v(xdut.xcore.bmid) v(xdut.xcore.pboot) v(xdut.xcore.ncas) v(xdut.xcore.x)
-+ v(xdut.xcore.xb) v(xdut.xcore.ym) v(xdut.xcore.sn) v(xdut.xcore.up) v(xdut.xcore.cp)
++ v(xdut.xcore.xb) v(xdut.xcore.ym) v(xdut.xcore.sn) v(xdut.xcore.up) v(xdut.xcore.trkv)
++ v(xdut.xcore.hldv) v(xdut.xcore.cy) v(xdut.xcore.cym)
 tran 1n $&tstop
 
 * readings: step edges are the 4th and 8th falling SAMPLE edges

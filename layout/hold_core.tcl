@@ -12,6 +12,7 @@ set devices {
     MND2   n     2.8     0.15    1        VIN     VSS     VIN     VSS
     MPD1   p     1.5     0.15    1        VIN     DVDD    VIN     DVDD
     MPD2   p     1.5     0.15    1        VIN     DVDD    VIN     DVDD
+    MC     n     11.88    0.15    4        CY      HOLD    CY      VSS
     MB1    n     3.0     0.15    1        BOT     XB      VSS     VSS
     MB2    p     1.0     0.5     1        VB      NGATE   TOP     TOP
     MB3    p     2.0     0.15    1        NGATE   PBOOT   TOP     TOP
@@ -19,44 +20,49 @@ set devices {
     MB4N   n     1.0     0.15    1        BMID    TRK     VIN     VSS
     MB4P   p     1.0     0.15    1        BMID    TRKB    VIN     DVDD
     MB5    n     0.5     0.15    1        PBOOT   NGATE   BOT     VSS
-    MB6    p     0.5     0.15    1        PBOOT   TRK     DVDD    DVDD
-    MB7    n     0.5     0.15    1        PBOOT   TRK     BOT     VSS
-    MB8    nhv   4.0     0.5     1        NGATE   DVDD    NCAS    VSS
+    MB6    p     0.5     0.15    1        PBOOT   TRKV    VB      VB
+    MB7    n     0.5     0.15    1        PBOOT   TRKV    BOT     VSS
+    MB8    nhv   4.0     0.5     1        NGATE   X       NCAS    VSS
     MB9    n     3.0     0.15    1        NCAS    X       VSS     VSS
     MB10   n     0.42    0.15    1        BMID    XB      VSS     VSS
-    MXP    p     1.0     0.15    1        X       TRK     DVDD    DVDD
-    MXN    n     0.5     0.15    1        X       TRK     VSS     VSS
-    MYP1   p     1.0     0.15    1        XB      TRK     DVDD    DVDD
-    MYP2   p     1.0     0.15    1        XB      UP      DVDD    DVDD
+    MB11   p     0.5     0.15    1        NCAS    X       VB      VB
+    MXP    p     3.0     0.15    1        X       TRKV    VB      VB
+    MXN    n     1.5     0.15    1        X       TRKV    VSS     VSS
+    MYP1   p     1.0     0.15    1        XB      TRKV    VB      VB
+    MYP2   p     1.0     0.15    1        XB      UP      VB      VB
     MYN1   n     1.0     0.15    1        XB      UP      YM      VSS
-    MYN2   n     1.0     0.15    1        YM      TRK     VSS     VSS
-    MIP    p     1.0     0.15    1        PGATE   TRK     DVDD    DVDD
-    MIN    n     1.0     0.15    1        PGATE   TRK     VSS     VSS
+    MYN2   n     1.0     0.15    1        YM      TRKV    VSS     VSS
+    MIP    p     1.0     0.15    1        PGATE   TRKV    VB      VB
+    MIN    n     1.0     0.15    1        PGATE   TRKV    VSS     VSS
     MSN    nhv   1.0     0.5     1        SN      NGATE   VSS     VSS
-    MSP    p     0.42    0.15    1        SN      TRK     DVDD    DVDD
-    MUP    p     1.0     0.15    1        UP      SN      DVDD    DVDD
+    MSP    p     0.42    0.15    1        SN      TRKV    VB      VB
+    MUP    p     1.0     0.15    1        UP      SN      VB      VB
     MUN    n     0.5     0.15    1        UP      SN      VSS     VSS
-    MCP    p     1.0     0.15    1        CP      TRK     VB      VB
-    MCN    n     1.0     0.15    1        CP      TRK     VSS     VSS
+    MLN1   n     1.0     0.15    1        HLDV    TRK     VSS     VSS
+    MLN2   n     1.0     0.15    1        TRKV    TRKB    VSS     VSS
+    MLP1   p     0.5     0.15    1        HLDV    TRKV    VB      VB
+    MLP2   p     0.5     0.15    1        TRKV    HLDV    VB      VB
+    MCV    n     1.0     0.15    1        CY      NGATE   VIN     VSS
+    MCP1   p     1.0     0.15    1        CYM     TRKV    VB      VB
+    MCP2   p     1.0     0.15    1        CY      UP      CYM     VB
 }
 
 # capacitor side (um)  top    bottom
 set capacitors {
     CH     22.4        HOLD   VSS
-    CB     10.0        TOP    BOT
-    CC     1.0         HOLD   CP
+    CB     16.0        TOP    BOT
 }
 
 # Bootstrap row, left to right. "well NET" and "ring NET" hold the devices up
 # to "end" in an n-well or inside a p+ ring on NET, and gap adds space in um.
 set row {
-    MB10 MB4N
+    MB10 MB4N MCV
     ring VSS  MB1 MB7 MB5 MB4 end
     well TOP  tap MB2 MB3 end
     gap 2.0   MB8 MSN  gap 1.6
-    MB9 MIN MCN
-    well VB   MCP tap end  gap 0.5
-    well DVDD MIP MB4P MB6 MXP MYP1 MYP2 MSP MUP tap end
+    MB9 MIN MLN1 MLN2
+    well DVDD MB4P tap end  gap 0.5
+    well VB   tap MIP MB6 MXP MB11 MYP1 MYP2 MSP MUP MLP1 MLP2 MCP1 MCP2 tap end
     MXN MYN1 MYN2 MUN
 }
 
@@ -227,8 +233,8 @@ set capacitor_table {}
 foreach {name side top bottom} $capacitors {
     dict set capacitor_table $name [list $side $top $bottom]
 }
-if {[cap CH top] ne "HOLD" || [cap CH bottom] ne "VSS" || [cap CC top] ne "HOLD"} {
-    error "CH must hold HOLD on its top plate over VSS, and CC must have HOLD on top"
+if {[cap CH top] ne "HOLD" || [cap CH bottom] ne "VSS" || [net MC gate] ne "HOLD"} {
+    error "CH must hold HOLD on its top plate over VSS, and MC must have its gate on HOLD"
 }
 
 # ---------------------------------------------------------------- start
@@ -453,20 +459,53 @@ foreach switch [list $nrow $prow] x [list -$switch_offset $switch_offset] {
 set ngate_via [expr {[dict get $nrow bar] + 0.8}]
 set pgate_via [expr {[dict get $prow bar] + 0.8}]
 
-# ---------------------------------------------------------------- CC
-# The one deliberate coupling to HOLD, right of the PMOS row and away from
-# NGATE. Its bottom plate is fed from above, from the PMOS gate bar when it
-# shares that net.
+# ---------------------------------------------------------------- MC
+# Right of the PMOS row, clear of its well tie, drawn like a switch row with
+# its gate bar above. The bar is HOLD and drops over the device to the top
+# plate of CH on metal4. The diffusion columns are all CY, strapped below the
+# fingers inside the ring and fed up on metal3 beside the bar. The ring is
+# tied to the VSS line.
 
-set cc_side [cap CC side]
-set cc_x [expr {[dict get $prow right] + 2.0}]
-set cc_y [expr {$hold_bus_y - 0.2}]
-set cc_head [expr {$cc_y + $cc_side / 2}]
-mim $cc_side $cc_x $cc_y
-vwire m4 $cc_x [expr {$cc_y + 0.3}] [expr {$ch_top - 0.5}] 0.6
-if {[cap CC bottom] eq [net MP gate]} {
-    path m3 $wire3_width [list $switch_offset $pgate_via $cc_x $pgate_via $cc_x $cc_head]
+set mc_fingers [size MC nf]
+set mc_w       [expr {[size MC w] / $mc_fingers}]
+set mc_l       [size MC l]
+set mc_pitch   [expr {$mc_l + 2 * $diff_contact}]
+set mc_x       [expr {[dict get $prow right] + 4.0}]
+set mc_y       [expr {$hold_bus_y - 0.2}]
+set mc_gates {}
+for {set i 0} {$i < $mc_fingers} {incr i} {
+    set x [expr {$mc_x + ($i - ($mc_fingers - 1) / 2.0) * $mc_pitch}]
+    lappend mc_gates $x
+    mos n $mc_w $mc_l $x $mc_y up $diff_contact
 }
+set mc_bar [expr {$mc_y + $mc_w / 2 + [lindex [dict get $kinds n] 2]}]
+hwire poly $mc_bar [expr {[lindex $mc_gates 0] - 0.165}] [expr {[lindex $mc_gates end] + 0.165}] 0.33
+hwire li   $mc_bar [expr {[lindex $mc_gates 0] - 0.165}] [expr {[lindex $mc_gates end] + 0.165}] 0.17
+hwire m1   $mc_bar [expr {[lindex $mc_gates 0] - 0.145}] [expr {[lindex $mc_gates end] + 0.145}] 0.23
+set mc_stack [expr {round($mc_bar * 100) / 100.0}]
+stack $mc_x $mc_stack via1 via3
+rect m3 [expr {$mc_x - 0.19}] [expr {$mc_stack - 0.35}] [expr {$mc_x + 0.19}] [expr {$mc_stack + 0.35}]
+vwire m4 $mc_x $mc_bar [expr {$ch_top - 0.5}] 0.6
+
+set mc_strap [expr {round(($mc_y - $mc_w / 2 - 0.3) * 100) / 100.0}]
+set mc_columns {}
+for {set k 0} {$k <= $mc_fingers} {incr k} {
+    set x [expr {$mc_x + ($k - $mc_fingers / 2.0) * $mc_pitch}]
+    lappend mc_columns $x
+    vwire m1 $x [expr {$mc_y + $mc_w / 2 - 0.1}] $mc_strap 0.23
+}
+hwire m1 $mc_strap [lindex $mc_columns 0] [lindex $mc_columns end] 0.26
+set mc_feed [lindex $mc_columns end-1]
+stack $mc_feed $mc_strap via1 via2
+
+set mc_half   [expr {[lindex $mc_columns end] + 0.145 - $mc_x + 0.45}]
+set mc_top    [expr {$mc_bar + 0.565}]
+set mc_bottom [expr {$mc_strap - 0.45}]
+ring p $mc_x [expr {($mc_top + $mc_bottom) / 2}] [expr {2 * $mc_half}] [expr {$mc_top - $mc_bottom}]
+set mc_tie [expr {$mc_x + $mc_half}]
+set mc_tie_y [expr {($mc_top + $mc_bottom) / 2}]
+via mcon $mc_tie $mc_tie_y
+via via1 $mc_tie $mc_tie_y
 
 # ---------------------------------------------------------------- switch feeds
 # VIN joins both rows across the axis and rises on metal3. VSS above the
@@ -482,7 +521,8 @@ set vss_line [expr {max([dict get $nrow top], [dict get $prow top]) + 1.2}]
 set vss_tie  [expr {[dict get $nrow left] + 0.3}]
 stack $vss_tie [dict get $nrow top] mcon via1
 vwire m2 $vss_tie [dict get $nrow top] $vss_line 0.26
-hwire m2 $vss_line [expr {[dict get $nrow left] - 0.1}] [dict get $prow right] 0.3
+hwire m2 $vss_line [expr {[dict get $nrow left] - 0.1}] $mc_tie 0.3
+vwire m2 $mc_tie $mc_tie_y $vss_line 0.26
 
 set well_x    [expr {[dict get $prow right] + 0.9}]
 set well_turn [expr {$vss_line - 0.6}]
@@ -495,7 +535,7 @@ stack [dict get $prow right] 0 mcon via1
 
 set cb_side [cap CB side]
 set cb_x [expr {[dict get $nrow left] - 2.2 - $cb_side / 2}]
-set cb_y 0.5
+set cb_y [expr {max(0.5, $ch_top + 2.6 + $cb_side / 2)}]
 mim $cb_side $cb_x $cb_y
 set cb_top [expr {$cb_y + $cb_side / 2}]
 set top_x  [expr {$cb_x + 3.5}]
@@ -558,7 +598,7 @@ for {set i 0} {$i < [llength $row]} {incr i} {
 }
 
 foreach {device kind w l nf drain gate source body} $devices {
-    if {$device ni {MN MP MND1 MND2 MPD1 MPD2} && [lsearch -index 0 $fingers $device] < 0} {
+    if {$device ni {MN MP MND1 MND2 MPD1 MPD2 MC} && [lsearch -index 0 $fingers $device] < 0} {
         error "$device is missing from the bootstrap row"
     }
 }
@@ -619,9 +659,7 @@ set feeds [list \
     [net MP body]     $well_x         $well_turn \
     [cap CB top]      $top_x          $top_via \
     [cap CB bottom]   $bot_x          [expr {$cb_top + 0.2}]]
-if {[cap CC bottom] ne [net MP gate]} {
-    lappend feeds [cap CC bottom] $cc_x $cc_head
-}
+lappend feeds [net MC drain] $mc_feed $mc_strap
 foreach {net x foot} $feeds {
     dict lappend lower $net $x
 }

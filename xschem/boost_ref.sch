@@ -237,3 +237,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1440 0 0 {name=CD model=cap_mim_m3_1 W=71
 C {devices/lab_pin.sym} 1600 1410 0 1 {name=l_CD_top lab=VB}
 C {devices/lab_pin.sym} 1600 1470 0 1 {name=l_CD_bot lab=VSS}
 T {10 pF: a 70 fC recharge moves VB by 7 mV. It is also the dominant pole of the buffer} 1660 1430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1600 0 0 {name=MDEC W=10 L=10 nf=1 mult=12 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1580 1600 0 0 {name=l_MDEC_g lab=VB}
+C {devices/lab_pin.sym} 1620 1570 0 1 {name=l_MDEC_d lab=VSS}
+C {devices/lab_pin.sym} 1620 1630 0 1 {name=l_MDEC_s lab=VSS}
+C {devices/lab_pin.sym} 1620 1600 0 1 {name=l_MDEC_b lab=VSS}
+T {10 pF of gate under CD: the local gates of the core
+draw about 0.4 pC from VB at each hold edge} 1660 1590 0 0 0.2 0.2 {}

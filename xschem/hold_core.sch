@@ -22,7 +22,7 @@ C {devices/lab_pin.sym} 420 -170 0 1 {name=l3 lab=HOLD}
 C {devices/lab_pin.sym} 420 -200 0 1 {name=l4 lab=DVDD}
 T {W 3 um: its channel charge switches on near 0.9 V,
 so a wider PMOS bends the step curve and spreads it
-over temperature. CC carries the rest of the balance} 460 -260 0 0 0.2 0.2 {}
+over temperature. MC carries the rest of the balance} 460 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MN W=5.6 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l5 lab=NGATE}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=l6 lab=HOLD}
@@ -30,11 +30,6 @@ C {devices/lab_pin.sym} 420 30 0 1 {name=l7 lab=VIN}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l8 lab=VSS}
 T {W 5.6 um: steps at sf_cold and fs_hot equal and opposite
 on the extracted core (sizing bench); tau under 0.5 ns} 460 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -100 0 0 {name=CC model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 700 -130 0 1 {name=l9 lab=HOLD}
-C {devices/lab_pin.sym} 700 -70 0 1 {name=l10 lab=CP}
-T {1 x 1 um, the smallest MIM. CP swings 0 to VB at
-the hold edge, so its charge does not follow DVDD} 740 -110 0 0 0.2 0.2 {}
 
 T {row-end dummies, off, on the VIN diffusion} 900 -320 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -200 0 0 {name=MPD1 W=1.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -67,10 +62,11 @@ C {devices/lab_pin.sym} 400 280 0 1 {name=l28 lab=VSS}
 T {22.4 x 22.4 um: 1 pF, top plate on HOLD} 440 240 0 0 0.2 0.2 {}
 
 T {NMOS gate bootstrap} -20 400 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 500 0 0 {name=CB model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 500 0 0 {name=CB model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 470 0 1 {name=l29 lab=TOP}
 C {devices/lab_pin.sym} 0 530 0 1 {name=l30 lab=BOT}
-T {200 fF: 15 times the NGATE load} 40 490 0 0 0.2 0.2 {}
+T {16 um, 520 fF: 16 times the NGATE load, so TOP ends
+under 0.3 V below VB when BOT is grounded} 40 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 250 500 0 0 {name=MB2 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 230 500 0 0 {name=l31 lab=NGATE}
 C {devices/lab_pin.sym} 270 470 0 1 {name=l32 lab=TOP}
@@ -124,23 +120,24 @@ C {devices/lab_pin.sym} 270 830 0 1 {name=l61 lab=BOT}
 C {devices/lab_pin.sym} 270 800 0 1 {name=l62 lab=VSS}
 T {minimum: holds PBOOT on BOT} 210 860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 800 0 0 {name=MB6 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 480 800 0 0 {name=l63 lab=TRK}
-C {devices/lab_pin.sym} 520 770 0 1 {name=l64 lab=DVDD}
+C {devices/lab_pin.sym} 480 800 0 0 {name=l63 lab=TRKV}
+C {devices/lab_pin.sym} 520 770 0 1 {name=l64 lab=VB}
 C {devices/lab_pin.sym} 520 830 0 1 {name=l65 lab=PBOOT}
-C {devices/lab_pin.sym} 520 800 0 1 {name=l66 lab=DVDD}
+C {devices/lab_pin.sym} 520 800 0 1 {name=l66 lab=VB}
 T {minimum: turns MB3 off in hold} 460 860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 750 800 0 0 {name=MB7 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 730 800 0 0 {name=l67 lab=TRK}
+C {devices/lab_pin.sym} 730 800 0 0 {name=l67 lab=TRKV}
 C {devices/lab_pin.sym} 770 770 0 1 {name=l68 lab=PBOOT}
 C {devices/lab_pin.sym} 770 830 0 1 {name=l69 lab=BOT}
 C {devices/lab_pin.sym} 770 800 0 1 {name=l70 lab=VSS}
 T {minimum: starts MB3 before NGATE rises} 710 860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 800 0 0 {name=MB8 W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 980 800 0 0 {name=l71 lab=DVDD}
+C {devices/lab_pin.sym} 980 800 0 0 {name=l71 lab=X}
 C {devices/lab_pin.sym} 1020 770 0 1 {name=l72 lab=NGATE}
 C {devices/lab_pin.sym} 1020 830 0 1 {name=l73 lab=NCAS}
 C {devices/lab_pin.sym} 1020 800 0 1 {name=l74 lab=VSS}
-T {thick oxide: NGATE to NCAS reaches 2.6 V} 960 860 0 0 0.2 0.2 {}
+T {thick oxide: NGATE to NCAS reaches 2.6 V.
+Gate on X, off in track: NGATE sagged with it on VB} 960 860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1250 800 0 0 {name=MB9 W=3 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1230 800 0 0 {name=l75 lab=X}
 C {devices/lab_pin.sym} 1270 770 0 1 {name=l76 lab=NCAS}
@@ -149,48 +146,49 @@ C {devices/lab_pin.sym} 1270 800 0 1 {name=l78 lab=VSS}
 T {NMOS turn-off edge, matched to MIP} 1210 860 0 0 0.2 0.2 {}
 
 T {local gates} -20 1000 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1100 0 0 {name=MXP W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -20 1100 0 0 {name=l79 lab=TRK}
-C {devices/lab_pin.sym} 20 1070 0 1 {name=l80 lab=DVDD}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1100 0 0 {name=MXP W=3 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -20 1100 0 0 {name=l79 lab=TRKV}
+C {devices/lab_pin.sym} 20 1070 0 1 {name=l80 lab=VB}
 C {devices/lab_pin.sym} 20 1130 0 1 {name=l81 lab=X}
-C {devices/lab_pin.sym} 20 1100 0 1 {name=l82 lab=DVDD}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1250 0 0 {name=MXN W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -20 1250 0 0 {name=l83 lab=TRK}
+C {devices/lab_pin.sym} 20 1100 0 1 {name=l82 lab=VB}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1250 0 0 {name=MXN W=1.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -20 1250 0 0 {name=l83 lab=TRKV}
 C {devices/lab_pin.sym} 20 1220 0 1 {name=l84 lab=X}
 C {devices/lab_pin.sym} 20 1280 0 1 {name=l85 lab=VSS}
 C {devices/lab_pin.sym} 20 1250 0 1 {name=l86 lab=VSS}
-T {X: releases NGATE at the start of track} -40 1310 0 0 0.2 0.2 {}
+T {3 um: X drives MB8 and MB9, so NGATE falls
+as fast as with MB8 on VB} -40 1310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 250 1100 0 0 {name=MYP1 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 230 1100 0 0 {name=l87 lab=TRK}
-C {devices/lab_pin.sym} 270 1070 0 1 {name=l88 lab=DVDD}
+C {devices/lab_pin.sym} 230 1100 0 0 {name=l87 lab=TRKV}
+C {devices/lab_pin.sym} 270 1070 0 1 {name=l88 lab=VB}
 C {devices/lab_pin.sym} 270 1130 0 1 {name=l89 lab=XB}
-C {devices/lab_pin.sym} 270 1100 0 1 {name=l90 lab=DVDD}
+C {devices/lab_pin.sym} 270 1100 0 1 {name=l90 lab=VB}
 C {sky130_fd_pr/pfet_01v8.sym} 500 1100 0 0 {name=MYP2 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 480 1100 0 0 {name=l91 lab=UP}
-C {devices/lab_pin.sym} 520 1070 0 1 {name=l92 lab=DVDD}
+C {devices/lab_pin.sym} 520 1070 0 1 {name=l92 lab=VB}
 C {devices/lab_pin.sym} 520 1130 0 1 {name=l93 lab=XB}
-C {devices/lab_pin.sym} 520 1100 0 1 {name=l94 lab=DVDD}
+C {devices/lab_pin.sym} 520 1100 0 1 {name=l94 lab=VB}
 C {sky130_fd_pr/nfet_01v8.sym} 250 1250 0 0 {name=MYN1 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 230 1250 0 0 {name=l95 lab=UP}
 C {devices/lab_pin.sym} 270 1220 0 1 {name=l96 lab=XB}
 C {devices/lab_pin.sym} 270 1280 0 1 {name=l97 lab=YM}
 C {devices/lab_pin.sym} 270 1250 0 1 {name=l98 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 500 1250 0 0 {name=MYN2 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 480 1250 0 0 {name=l99 lab=TRK}
+C {devices/lab_pin.sym} 480 1250 0 0 {name=l99 lab=TRKV}
 C {devices/lab_pin.sym} 520 1220 0 1 {name=l100 lab=YM}
 C {devices/lab_pin.sym} 520 1280 0 1 {name=l101 lab=VSS}
 C {devices/lab_pin.sym} 520 1250 0 1 {name=l102 lab=VSS}
-T {XB = NAND(TRK, UP): BOT stays grounded at the start
+T {XB = NAND(TRKV, UP): BOT stays grounded at the start
 of track until NGATE has risen, and is grounded one
 gate after TRK falls} 210 1310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 1100 0 0 {name=MIP W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 780 1100 0 0 {name=l103 lab=TRK}
-C {devices/lab_pin.sym} 820 1070 0 1 {name=l104 lab=DVDD}
+C {devices/lab_pin.sym} 780 1100 0 0 {name=l103 lab=TRKV}
+C {devices/lab_pin.sym} 820 1070 0 1 {name=l104 lab=VB}
 C {devices/lab_pin.sym} 820 1130 0 1 {name=l105 lab=PGATE}
-C {devices/lab_pin.sym} 820 1100 0 1 {name=l106 lab=DVDD}
-T {PMOS turn-off edge and the CC charge, matched to MB9} 760 1160 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 820 1100 0 1 {name=l106 lab=VB}
+T {PMOS turn-off edge, on VB like X} 760 1160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 1250 0 0 {name=MIN W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 780 1250 0 0 {name=l107 lab=TRK}
+C {devices/lab_pin.sym} 780 1250 0 0 {name=l107 lab=TRKV}
 C {devices/lab_pin.sym} 820 1220 0 1 {name=l108 lab=PGATE}
 C {devices/lab_pin.sym} 820 1280 0 1 {name=l109 lab=VSS}
 C {devices/lab_pin.sym} 820 1250 0 1 {name=l110 lab=VSS}
@@ -204,31 +202,82 @@ C {devices/lab_pin.sym} 20 1500 0 1 {name=l126 lab=VSS}
 T {thick oxide: its gate sees NGATE. Trips near
 1 V, well under the 1.6 V that NGATE first reaches} -40 1560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 250 1500 0 0 {name=MSP W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 230 1500 0 0 {name=l127 lab=TRK}
-C {devices/lab_pin.sym} 270 1470 0 1 {name=l128 lab=DVDD}
+C {devices/lab_pin.sym} 230 1500 0 0 {name=l127 lab=TRKV}
+C {devices/lab_pin.sym} 270 1470 0 1 {name=l128 lab=VB}
 C {devices/lab_pin.sym} 270 1530 0 1 {name=l129 lab=SN}
-C {devices/lab_pin.sym} 270 1500 0 1 {name=l130 lab=DVDD}
+C {devices/lab_pin.sym} 270 1500 0 1 {name=l130 lab=VB}
 T {minimum: SN is held only in hold, so the
 sense draws no current in track} 210 1560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 1500 0 0 {name=MUP W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 480 1500 0 0 {name=l131 lab=SN}
-C {devices/lab_pin.sym} 520 1470 0 1 {name=l132 lab=DVDD}
+C {devices/lab_pin.sym} 520 1470 0 1 {name=l132 lab=VB}
 C {devices/lab_pin.sym} 520 1530 0 1 {name=l133 lab=UP}
-C {devices/lab_pin.sym} 520 1500 0 1 {name=l134 lab=DVDD}
+C {devices/lab_pin.sym} 520 1500 0 1 {name=l134 lab=VB}
 C {sky130_fd_pr/nfet_01v8.sym} 500 1650 0 0 {name=MUN W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 480 1650 0 0 {name=l135 lab=SN}
 C {devices/lab_pin.sym} 520 1620 0 1 {name=l136 lab=UP}
 C {devices/lab_pin.sym} 520 1680 0 1 {name=l137 lab=VSS}
 C {devices/lab_pin.sym} 520 1650 0 1 {name=l138 lab=VSS}
 T {UP: NGATE is up} 460 1710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 1500 0 0 {name=MCP W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 780 1500 0 0 {name=l139 lab=TRK}
-C {devices/lab_pin.sym} 820 1470 0 1 {name=l140 lab=VB}
-C {devices/lab_pin.sym} 820 1530 0 1 {name=l141 lab=CP}
-C {devices/lab_pin.sym} 820 1500 0 1 {name=l142 lab=VB}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1650 0 0 {name=MCN W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 780 1650 0 0 {name=l143 lab=TRK}
-C {devices/lab_pin.sym} 820 1620 0 1 {name=l144 lab=CP}
-C {devices/lab_pin.sym} 820 1680 0 1 {name=l145 lab=VSS}
-C {devices/lab_pin.sym} 820 1650 0 1 {name=l146 lab=VSS}
-T {CP drives CC on VB, matched to MIP and MIN} 760 1710 0 0 0.2 0.2 {}
+
+T {level shift of TRK to VB} -20 1900 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2000 0 0 {name=MLN1 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -20 2000 0 0 {name=l150 lab=TRK}
+C {devices/lab_pin.sym} 20 1970 0 1 {name=l151 lab=HLDV}
+C {devices/lab_pin.sym} 20 2030 0 1 {name=l152 lab=VSS}
+C {devices/lab_pin.sym} 20 2000 0 1 {name=l153 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 250 2000 0 0 {name=MLN2 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 230 2000 0 0 {name=l154 lab=TRKB}
+C {devices/lab_pin.sym} 270 1970 0 1 {name=l155 lab=TRKV}
+C {devices/lab_pin.sym} 270 2030 0 1 {name=l156 lab=VSS}
+C {devices/lab_pin.sym} 270 2000 0 1 {name=l157 lab=VSS}
+T {twice MLP1 and MLP2 in W: they win
+at DVDD 1.62 V against VB 1.92 V} -40 2060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 2000 0 0 {name=MLP1 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 480 2000 0 0 {name=l158 lab=TRKV}
+C {devices/lab_pin.sym} 520 1970 0 1 {name=l159 lab=VB}
+C {devices/lab_pin.sym} 520 2030 0 1 {name=l160 lab=HLDV}
+C {devices/lab_pin.sym} 520 2000 0 1 {name=l161 lab=VB}
+C {sky130_fd_pr/pfet_01v8.sym} 750 2000 0 0 {name=MLP2 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 730 2000 0 0 {name=l162 lab=HLDV}
+C {devices/lab_pin.sym} 770 1970 0 1 {name=l163 lab=VB}
+C {devices/lab_pin.sym} 770 2030 0 1 {name=l164 lab=TRKV}
+C {devices/lab_pin.sym} 770 2000 0 1 {name=l165 lab=VB}
+T {minimum: cross-coupled on VB, so the local
+gates see no DVDD and VB PMOS stay off in track} 460 2060 0 0 0.2 0.2 {}
+T {compensation charge} -20 2200 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2300 0 0 {name=MC W=11.88 L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -20 2300 0 0 {name=l166 lab=HOLD}
+C {devices/lab_pin.sym} 20 2270 0 1 {name=l167 lab=CY}
+C {devices/lab_pin.sym} 20 2330 0 1 {name=l168 lab=CY}
+C {devices/lab_pin.sym} 20 2300 0 1 {name=l169 lab=VSS}
+T {gate on HOLD, never inverted: CY rises from VIN
+to VB after both switches are off, so the overlap
+charge follows the oxide, not the MIM corner.
+W set with MN on the extracted core} -40 2360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 250 2300 0 0 {name=MCV W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 230 2300 0 0 {name=l170 lab=NGATE}
+C {devices/lab_pin.sym} 270 2270 0 1 {name=l171 lab=CY}
+C {devices/lab_pin.sym} 270 2330 0 1 {name=l172 lab=VIN}
+C {devices/lab_pin.sym} 270 2300 0 1 {name=l173 lab=VSS}
+T {minimum: CY on VIN in track} 210 2450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 2300 0 0 {name=MCP1 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 480 2300 0 0 {name=l174 lab=TRKV}
+C {devices/lab_pin.sym} 520 2270 0 1 {name=l175 lab=VB}
+C {devices/lab_pin.sym} 520 2330 0 1 {name=l176 lab=CYM}
+C {devices/lab_pin.sym} 520 2300 0 1 {name=l177 lab=VB}
+C {sky130_fd_pr/pfet_01v8.sym} 750 2300 0 0 {name=MCP2 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 730 2300 0 0 {name=l178 lab=UP}
+C {devices/lab_pin.sym} 770 2270 0 1 {name=l179 lab=CYM}
+C {devices/lab_pin.sym} 770 2330 0 1 {name=l180 lab=CY}
+C {devices/lab_pin.sym} 770 2300 0 1 {name=l181 lab=VB}
+T {series: CY goes to VB only in hold
+once UP says NGATE is down, and lets go
+at the track edge before NGATE rises} 460 2360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 2300 0 0 {name=MB11 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 980 2300 0 0 {name=l182 lab=X}
+C {devices/lab_pin.sym} 1020 2270 0 1 {name=l183 lab=VB}
+C {devices/lab_pin.sym} 1020 2330 0 1 {name=l184 lab=NCAS}
+C {devices/lab_pin.sym} 1020 2300 0 1 {name=l185 lab=VB}
+T {minimum: NCAS on VB in track, so MB8
+leaks nothing off NGATE} 960 2360 0 0 0.2 0.2 {}
