@@ -47,6 +47,7 @@ tran 0.5n $&tstop 0 5n
 
 * readings at the two hold edges
 let signed = vector(2)
+let offsets = vector(2)
 let holds = 0
 let index = 0
 foreach fall 5 11
@@ -67,12 +68,14 @@ foreach fall 5 11
   meas tran vinread find v(vin) at=$&tread
   meas tran vinlate find v(vin) at=$&tlate
   let signed[index] = (vread - vedge)*1000
+  let offsets[index] = vedge - vinedge
 
   * track and hold checks as in the pedestal bench
-  let offset = abs(vedge - vinedge)
   let inmove = abs(vinlate - vinread)
   let outmove = abs(vlate - vread)
-  if offset lt 10m and inmove ge 0.1 and outmove lt 1m
+  let drift = abs(offsets[index] - offsets[0])
+  let offset = abs(offsets[index])
+  if drift lt 10m and offset lt 50m and inmove ge 0.1 and outmove lt 1m
     let holds = holds + 1
   else
     echo "no track and hold at falling edge $fall: output $&offset V from input, input moved $&inmove V, output moved $&outmove V"

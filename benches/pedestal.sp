@@ -37,6 +37,7 @@ let level[2] = 0.9
 let level[3] = 1.1
 let level[4] = 1.3
 let signed = vector(5)
+let offsets = vector(5)
 let holds = 0
 let index = 0
 foreach fall 2 4 6 8 10
@@ -57,23 +58,40 @@ foreach fall 2 4 6 8 10
   meas tran vinedge find v(vin) at=$&tedge
   meas tran vinlate find v(vin) at=$&tlate
   let signed[index] = (vread - vedge)*1000
+  let offsets[index] = vedge - vinedge
 
-  * track check: output followed the input before the edge
   * hold check: input moved after the reading, output did not
-  let offset = abs(vedge - vinedge)
   let inmove = abs(vinlate - vinread)
   let outmove = abs(vlate - vread)
-  if offset lt 10m and inmove ge 0.1 and outmove lt 1m
+  if inmove ge 0.1 and outmove lt 1m
     let holds = holds + 1
   else
     let vlevel = level[index]
-    echo "no track and hold at $&vlevel V: output $&offset V from input at the edge, input moved $&inmove V, output moved $&outmove V"
+    echo "no hold at $&vlevel V: input moved $&inmove V, output moved $&outmove V"
   end
   let index = index + 1
 end
 
-* figures only when every level held
-if holds eq 5
+* track check: the output followed the input at every edge
+* The buffer's offset reaches 13 mV in mismatch, so each edge is held to the
+* offset at 0.5 V. A switch that never closes or a dead buffer moves the
+* offset by the 200 mV between levels.
+let tracks = 0
+let index = 0
+repeat 5
+  let drift = abs(offsets[index] - offsets[0])
+  let offset = abs(offsets[index])
+  if drift lt 10m and offset lt 50m
+    let tracks = tracks + 1
+  else
+    let vlevel = level[index]
+    echo "no track at $&vlevel V: output $&offset V from input, $&drift V off the offset at 0.5 V"
+  end
+  let index = index + 1
+end
+
+* figures only when every level tracked and held
+if holds eq 5 and tracks eq 5
   let index = 0
   repeat 5
     let vlevel = level[index]

@@ -7,14 +7,15 @@
 # and II.D), with the channel charge taken over the effective length L - 2 Lov
 # and a gate swing of its own for each device. The hold step is
 # DeltaV = a Wp - b Wn + k, so NMOS charge lowers HOLD and PMOS charge raises
-# it. The fixed term k = Ccc Vcp / CH comes from a compensation capacitor that
-# couples a rising node onto HOLD, and is zero without one. Every quantity is
-# in SI units (V, F, m, F/m2).
+# it. The fixed term k couples a rising node onto HOLD, either through a
+# capacitor (Ccc Vcp / CH) or through the gate overlap of an NMOS whose drain
+# and source sit on that node (2 Cox Lov Wc Vy / CH), and is zero without
+# either. Every quantity is in SI units (V, F, m, F/m2).
 
 package require Tcl 8.6
 
 namespace eval balance {
-    namespace export coefficients offset step width fit
+    namespace export coefficients offset step width fit compensation_width
 }
 
 # ---------------------------------------------------------------- parameters
@@ -72,6 +73,28 @@ proc balance::Coupling {params} {
     return [list $cc $swing_c]
 }
 
+# The compensation NMOS width and the swing of its drain and source node
+# come as a pair, or not at all.
+proc balance::Compensator {params} {
+    if {![dict exists $params wc] && ![dict exists $params swing_y]} {
+        return [list 0.0 0.0]
+    }
+    set wc      [Get $params wc]
+    set swing_y [Get $params swing_y]
+    if {$wc < 0} {
+        error "balance: compensation width must not be negative, got $wc"
+    }
+    return [list $wc $swing_y]
+}
+
+# Step of the compensation NMOS per metre of NMOS overlap, in V/m. Its gate
+# never inverts, so only the overlaps at both diffusion edges couple.
+proc balance::DeviceGain {params} {
+    lassign [Compensator $params] wc swing_y
+    set cox_n [lindex [Oxide $params] 0]
+    return [expr {2 * $cox_n * $wc * $swing_y / [Hold $params]}]
+}
+
 # ---------------------------------------------------------------- forward model
 
 # Returns {a b} in volts per metre of width.
@@ -94,7 +117,12 @@ proc balance::coefficients {params} {
 # Returns k in volts.
 proc balance::offset {params} {
     lassign [Coupling $params] cc swing_c
-    return [expr {$cc * $swing_c / [Hold $params]}]
+    set gain [DeviceGain $params]
+    set k [expr {$cc * $swing_c / [Hold $params]}]
+    if {[dict exists $params wc]} {
+        set k [expr {$k + $gain * [Get $params lov_n]}]
+    }
+    return $k
 }
 
 proc balance::step {params wp wn} {
@@ -112,11 +140,25 @@ proc balance::width {params wp} {
     return [expr {($a * $wp + $k) / $b}]
 }
 
+# Returns the compensation NMOS width that nulls the step at Wp and Wn. Any
+# wc in params is replaced, and swing_y must be given. The step is linear in
+# wc, so it is taken without the device and at unit width.
+proc balance::compensation_width {params wp wn} {
+    set swing_y [Get $params swing_y]
+    set without [step [dict remove $params wc swing_y] $wp $wn]
+    set gain [expr {[step [dict replace $params wc 1.0] $wp $wn] - $without}]
+    if {$gain == 0} {
+        error "balance: the compensation device moves the step by nothing, no balance exists"
+    }
+    return [expr {-$without / $gain}]
+}
+
 # ---------------------------------------------------------------- two-run fit
 
 # Each run is a dict {wp wn step}. The overlap lengths solve
 # x_i Lovp - y_i Lovn = z_i, equations (17) to (21) rewritten for the
-# effective length, once k is taken off the step.
+# effective length, once the capacitor term of k is taken off the step. The
+# compensation NMOS term scales with Lovn, so it goes into y_i.
 proc balance::fit {params runs} {
     if {[llength $runs] != 2} {
         error "balance: the fit needs exactly two runs, got [llength $runs]"
@@ -128,7 +170,9 @@ proc balance::fit {params runs} {
     set l_p     [Get $params l_p]
     set swing_n [Get $params swing_n]
     set swing_p [Get $params swing_p]
-    set k       [offset $params]
+    set gain    [DeviceGain $params]
+    lassign [Coupling $params] cc swing_c
+    set k       [expr {$cc * $swing_c / $ch}]
 
     set rows {}
     foreach run $runs {
@@ -136,7 +180,7 @@ proc balance::fit {params runs} {
         set wn   [Get $run wn]
         set step [Get $run step]
         set x [expr {$wp * $cox_p / $ch * ($swing_p - $over_p)}]
-        set y [expr {$wn * $cox_n / $ch * ($swing_n - $over_n)}]
+        set y [expr {$wn * $cox_n / $ch * ($swing_n - $over_n) - $gain}]
         set z [expr {$step - $k - ($wp * $cox_p * $l_p * $over_p
                               - $wn * $cox_n * $l_n * $over_n) / (2 * $ch)}]
         lappend rows [list $x $y $z]

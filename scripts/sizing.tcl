@@ -210,8 +210,50 @@ proc sizing::hold_capacitors {lines} {
     return [mim_capacitors $lines HOLD VSS]
 }
 
-proc sizing::coupling_capacitors {lines} {
-    return [mim_capacitors $lines HOLD CP]
+# Lines of the compensation NMOS, found like the switch fingers by their
+# connectivity: gate on HOLD, and drain and source tied to one other net.
+proc sizing::compensation_lines {lines} {
+    variable switch_model
+    set model [dict get $switch_model n]
+    lassign [core_range $lines] first last
+    set found {}
+    for {set i [expr {$first + 1}]} {$i < $last} {incr i} {
+        set words [words [lindex $lines $i]]
+        if {![regexp -nocase {^x} [lindex $words 0]]} continue
+        lassign $words name drain gate_net source bulk kind
+        if {![same $kind $model] || ![same $gate_net HOLD]} continue
+        if {![same $drain $source] || [same $drain HOLD]} continue
+        lappend found $i
+    }
+    if {[llength $found] == 0} {
+        error "sizing: hold_core holds no $model line with its gate on HOLD and its drain and source on one other net"
+    }
+    return $found
+}
+
+# Total width in um, W times m as for the switches.
+proc sizing::compensation_width {lines} {
+    set total 0.0
+    foreach index [compensation_lines $lines] {
+        set line [lindex $lines $index]
+        set total [expr {$total + [parameter $line w] * [parameter $line m 1]}]
+    }
+    return $total
+}
+
+# net that the compensation NMOS ties its drain and source to
+proc sizing::compensation_node {lines} {
+    set nets {}
+    foreach index [compensation_lines $lines] {
+        set net [string tolower [lindex [words [lindex $lines $index]] 1]]
+        if {$net ni $nets} {
+            lappend nets $net
+        }
+    }
+    if {[llength $nets] != 1} {
+        error "sizing: the compensation devices sit on more than one net ([join $nets {, }])"
+    }
+    return [lindex $nets 0]
 }
 
 # ---------------------------------------------------------------- deck
@@ -242,7 +284,7 @@ proc sizing::deck {title header netlist lines} {
     set t_fall   [expr {$hold_edge + $edge}]
 
     set ch_sum [join [hold_capacitors $lines] " + "]
-    set cc_sum [join [coupling_capacitors $lines] " + "]
+    set node "v(xdut.[compensation_node $lines])"
 
     return [string map [list \
         @TITLE@ $title @HEADER@ $header @NETLIST@ $netlist \
@@ -250,7 +292,7 @@ proc sizing::deck {title header netlist lines} {
         @TTRACK@ $track_edge @TRISE@ $t_rise @THOLD@ $hold_edge @TFALL@ $t_fall \
         @RDRIVE@ $drive_ohm @RSOURCE@ $source_ohm @TBIAS@ $t_bias @TREAD@ $t_read \
         @TSTOP@ $t_stop @NMOS@ $nmos @PMOS@ $pmos @NMOSNAME@ $nmos_name \
-        @PMOSNAME@ $pmos_name @CH@ $ch_sum @CC@ $cc_sum @FAIL@ $failing] {@TITLE@
+        @PMOSNAME@ $pmos_name @CH@ $ch_sum @NODE@ $node @FAIL@ $failing] {@TITLE@
 * ----------------------------------------------------------------------------
 * sizing run: hold step of hold_core at the design point
 * ----------------------------------------------------------------------------
@@ -278,7 +320,7 @@ Rtrkb trkb_source trkb @RDRIVE@
 .control
 set num_threads=1
 set numdgt=12
-save v(vin) v(hold) v(vb) @NMOS@[vth] @PMOS@[vth] @NMOS@[l] @PMOS@[l]
+save v(vin) v(hold) v(vb) @NODE@ @NMOS@[vth] @PMOS@[vth] @NMOS@[l] @PMOS@[l]
 tran 50p @TSTOP@
 
 * hold step
@@ -306,7 +348,6 @@ let sz_vtp = vtp
 let sz_ln = ln
 let sz_lp = lp
 let sz_ch = @CH@
-let sz_cc = @CC@
 
 * boost rail, at the end of track and at the reading
 let vb_track = @FAIL@
@@ -315,6 +356,14 @@ meas tran vb_track find v(vb) at=@TBIAS@
 meas tran vb_hold find v(vb) at=@TREAD@
 let sz_vb_track = vb_track
 let sz_vb_hold = vb_hold
+
+* compensation node, at the end of track and at the reading
+let compensation_track = @FAIL@
+let compensation_hold = @FAIL@
+meas tran compensation_track find @NODE@ at=@TBIAS@
+meas tran compensation_hold find @NODE@ at=@TREAD@
+let sz_compensation_track = compensation_track
+let sz_compensation_hold = compensation_hold
 
 * hold proof window
 let vin_min = @FAIL@
@@ -336,9 +385,10 @@ print sz_vtp
 print sz_ln
 print sz_lp
 print sz_ch
-print sz_cc
 print sz_vb_track
 print sz_vb_hold
+print sz_compensation_track
+print sz_compensation_hold
 print sz_vin_min
 print sz_vin_max
 print sz_hold_min
@@ -360,7 +410,8 @@ echo "sz_end"
 # garbled or left at the failing value is an error.
 proc sizing::parse_results {text} {
     variable failing
-    set names {sz_step sz_vtn sz_vtp sz_ln sz_lp sz_ch sz_cc sz_vb_track sz_vb_hold
+    set names {sz_step sz_vtn sz_vtp sz_ln sz_lp sz_ch sz_vb_track sz_vb_hold
+               sz_compensation_track sz_compensation_hold
                sz_vin_min sz_vin_max sz_hold_min sz_hold_max}
     set values {}
     set model {}
@@ -479,6 +530,7 @@ proc sizing::main {} {
     require_cells $lines
     set wp_um [switch_width $lines p]
     set wn_um [switch_width $lines n]
+    set wc_um [compensation_width $lines]
 
     # preliminary runs
     set runs {}
@@ -495,8 +547,10 @@ proc sizing::main {} {
 
     # model parameters, mean of the two runs
     # NGATE is bootstrapped to VIN + VB in track and falls to VSS, PGATE
-    # rises from VSS to DVDD, and CP rises from VSS to VB at the hold edge.
+    # rises from VSS to DVDD, and the compensation node rises from VIN in
+    # track to VB in hold.
     set vb_track [mean $first $second vb_track]
+    set swing_y [expr {[mean $first $second compensation_hold] - [mean $first $second compensation_track]}]
     set params [dict create \
         vin     $vin \
         gate_n  [expr {$vin + $vb_track}] \
@@ -504,8 +558,8 @@ proc sizing::main {} {
         gate_p  0.0 \
         swing_p $dvdd \
         ch      [mean $first $second ch] \
-        cc      [mean $first $second cc] \
-        swing_c [mean $first $second vb_hold] \
+        wc      [expr {$wc_um * 1e-6}] \
+        swing_y $swing_y \
         cox_n   [cox $first n] \
         cox_p   [cox $first p] \
         vtn     [mean $first $second vtn] \
@@ -518,10 +572,13 @@ proc sizing::main {} {
     set params [dict merge $params $overlap]
     set wn_sized [expr {[balance::width $params [expr {$wp_um * 1e-6}]] * 1e6}]
 
-    # fit error at the drawn widths
+    # fit error and compensation width at the drawn widths
     set drawn [run_at $dir drawn $header $lines $wn_um]
-    set predicted [balance::step $params [expr {$wp_um * 1e-6}] [expr {[dict get $drawn wn_um] * 1e-6}]]
+    set wp [expr {$wp_um * 1e-6}]
+    set wn [expr {[dict get $drawn wn_um] * 1e-6}]
+    set predicted [balance::step $params $wp $wn]
     set fit_error [expr {abs($predicted - [dict get $drawn step])}]
+    set wc_sized [expr {[balance::compensation_width $params $wp $wn] * 1e6}]
 
     # check run at the sized width
     set checked 0
@@ -534,7 +591,7 @@ proc sizing::main {} {
     puts [format "vtp_v = %.5f"         [dict get $params vtp]]
     puts [format "vb_v = %.5f"          $vb_track]
     puts [format "ch_pf = %.5f"         [expr {[dict get $params ch] * 1e12}]]
-    puts [format "cc_ff = %.5f"         [expr {[dict get $params cc] * 1e15}]]
+    puts [format "swing_y_v = %.5f"     $swing_y]
     puts [format "offset_mv = %.5f"     [expr {[balance::offset $params] * 1e3}]]
     puts [format "step1_mv = %.5f"      [expr {[dict get $first step] * 1e3}]]
     puts [format "step2_mv = %.5f"      [expr {[dict get $second step] * 1e3}]]
@@ -545,6 +602,8 @@ proc sizing::main {} {
     puts [format "step_drawn_mv = %.5f" [expr {[dict get $drawn step] * 1e3}]]
     puts [format "fit_error_mv = %.5f"  [expr {$fit_error * 1e3}]]
     puts [format "wn_um = %.4f"         $wn_sized]
+    puts [format "wc_um = %.4f"         $wc_um]
+    puts [format "wc_sized_um = %.4f"   $wc_sized]
     if {$checked} {
         puts [format "step_sized_mv = %.5f" [expr {[dict get $check step] * 1e3}]]
     } else {

@@ -33,18 +33,25 @@ set compensated [dict merge $design [dict create \
     gate_n 2.7 swing_n 2.7 cc 2.65e-15 swing_c 1.8 ch 1.017e-12 \
     lov_n 0.041e-6 lov_p 0.013e-6]]
 
+# Design point with the compensation NMOS on HOLD, its node from VIN to VB
+set device [dict merge $design [dict create \
+    wc 11.88e-6 swing_y 0.9 ch 1.017e-12 lov_n 0.041e-6 lov_p 0.013e-6]]
+
 # Hold step written out here, apart from the library. NMOS charge lowers
-# HOLD, and PMOS and compensation charge raise it.
+# HOLD, and PMOS and compensation charge raise it. The compensation NMOS
+# couples through the overlaps at both of its diffusion edges.
 proc forward_step {params wp wn} {
     dict with params {}
     if {![info exists cox_n]} { set cox_n $cox; set cox_p $cox }
     if {![info exists gate_p]} { set gate_p 0.0 }
     if {![info exists cc]} { set cc 0.0; set swing_c 0.0 }
+    if {![info exists wc]} { set wc 0.0; set swing_y 0.0 }
     set over_n [expr {max(0.0, $gate_n - $vin - $vtn)}]
     set over_p [expr {max(0.0, $vin - $gate_p - abs($vtp))}]
     set charge_p [expr {$wp * $cox_p * (($l_p - 2*$lov_p) * $over_p / 2 + $lov_p * $swing_p)}]
     set charge_n [expr {$wn * $cox_n * (($l_n - 2*$lov_n) * $over_n / 2 + $lov_n * $swing_n)}]
-    return [expr {($charge_p - $charge_n + $cc * $swing_c) / $ch}]
+    set charge_c [expr {$cc * $swing_c + 2 * $cox_n * $lov_n * $wc * $swing_y}]
+    return [expr {($charge_p - $charge_n + $charge_c) / $ch}]
 }
 
 proc within {value expected tolerance} {
@@ -222,6 +229,57 @@ test balance-3.12 {a negative compensation capacitor fails} -body {
     balance::width [dict replace $compensated cc -2.65e-15] 3e-6
 } -returnCodes error -match glob -result {*must not be negative*}
 
+# ---------------------------------------------------------------- compensation NMOS
+
+test balance-4.1 {forward step with the compensation NMOS} -body {
+    set term [expr {2 * 8.33e-3 * 0.041e-6 * 11.88e-6 * 0.9 / 1.017e-12}]
+    set without [balance::step [dict remove $device wc swing_y] 3e-6 5.6e-6]
+    list [within [balance::step $device 3e-6 5.6e-6] [forward_step $device 3e-6 5.6e-6] 1e-12] \
+         [within [expr {[balance::step $device 3e-6 5.6e-6] - $without}] $term 1e-9] \
+         [within [balance::offset $device] $term 1e-12]
+} -result {1 1 1}
+
+test balance-4.2 {overlaps recovered within 0.1 % with the compensation NMOS, runs in either order} -body {
+    set one [fit_from_forward $device {3e-6 4.2e-6 3e-6 7e-6}]
+    set two [fit_from_forward $device {3e-6 7e-6 3e-6 4.2e-6}]
+    list [within [dict get $one lov_n] 0.041e-6 0.001] [within [dict get $one lov_p] 0.013e-6 0.001] \
+         [within [dict get $two lov_n] 0.041e-6 0.001] [within [dict get $two lov_p] 0.013e-6 0.001]
+} -result {1 1 1 1}
+
+test balance-4.3 {compensation width from the fit nulls the forward step} -body {
+    set fitted [dict merge $device [fit_from_forward $device {3e-6 4.2e-6 3e-6 7e-6}]]
+    set wc [balance::compensation_width $fitted 3e-6 5.6e-6]
+    set wn [balance::width $fitted 3e-6]
+    list [expr {abs([forward_step [dict replace $device wc $wc] 3e-6 5.6e-6]) < 1e-9}] \
+         [expr {$wc > 0 && $wc != 11.88e-6}] [expr {abs([forward_step $device 3e-6 $wn]) < 1e-9}]
+} -result {1 1 1}
+
+test balance-4.4 {the compensation NMOS moves the fitted overlaps if it is left out} -body {
+    set runs {}
+    foreach wp {3e-6 4.5e-6} wn {4.2e-6 7e-6} {
+        lappend runs [dict create wp $wp wn $wn step [forward_step $device $wp $wn]]
+    }
+    set fit [balance::fit [dict remove $device lov_n lov_p wc swing_y] $runs]
+    list [within [dict get $fit lov_n] 0.041e-6 0.1] [within [dict get $fit lov_p] 0.013e-6 0.1]
+} -result {0 0}
+
+test balance-4.5 {a compensation width without its swing fails} -body {
+    balance::step [dict remove $device swing_y] 3e-6 5.6e-6
+} -returnCodes error -result {balance: parameter swing_y is missing}
+
+test balance-4.6 {a garbled compensation width fails} -body {
+    balance::fit [dict replace [dict remove $device lov_n lov_p] wc 11.88u] \
+        [list [dict create wp 3e-6 wn 4.2e-6 step 1e-4] [dict create wp 3e-6 wn 7e-6 step -1e-3]]
+} -returnCodes error -result {balance: parameter wc is not a number: "11.88u"}
+
+test balance-4.7 {the offset of the compensation NMOS needs the NMOS overlap} -body {
+    balance::offset [dict remove $device lov_n]
+} -returnCodes error -result {balance: parameter lov_n is missing}
+
+test balance-4.8 {a negative compensation width fails} -body {
+    balance::width [dict replace $device wc -1e-6] 3e-6
+} -returnCodes error -match glob -result {*compensation width must not be negative*}
+
 # ---------------------------------------------------------------- netlist
 
 set cells {* cells
@@ -231,7 +289,8 @@ XMN HOLD NGATE VIN VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 nf=1 ad='int((nf+1)/
 XMP HOLD PGATE VIN DVDD sky130_fd_pr__pfet_01v8 L=0.15 W=5 nf=2 ad='W * 0.29' as='W * 0.29'
 XMND VIN VSS VIN VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 nf=1
 XC1 HOLD VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
-XCC HOLD CP sky130_fd_pr__cap_mim_m3_1 W=1 L=1 MF=1 m=1
+XMC CY HOLD CY VSS sky130_fd_pr__nfet_01v8 L=0.15 W=11.88 nf=4 m=1
+XMCV CY NGATE VIN VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 m=1
 XMB4 BOT NGATE BMID VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1
 CCNG NGATE HOLD 0.05f m=1
 .ends
@@ -286,9 +345,14 @@ test netlist-1.3 {hold capacitor is the MIM between HOLD and VSS only} -body {
     sizing::hold_capacitors [sizing::read_netlist [netlist_file $cells]]
 } -result {{@c.xdut.xc1.c1[capacitance]}}
 
-test netlist-1.4 {compensation capacitor is the MIM between HOLD and CP} -body {
-    sizing::coupling_capacitors [sizing::read_netlist [netlist_file $cells]]
-} -result {{@c.xdut.xcc.c1[capacitance]}}
+test netlist-1.4 {compensation device is the NMOS with its gate on HOLD and both ends on CY} -body {
+    set lines [sizing::read_netlist [netlist_file $cells]]
+    set names {}
+    foreach index [sizing::compensation_lines $lines] {
+        lappend names [lindex [sizing::words [lindex $lines $index]] 0]
+    }
+    list $names [sizing::compensation_width $lines] [sizing::compensation_node $lines]
+} -result {XMC 11.88 cy}
 
 test netlist-1.5 {missing switch device fails} -body {
     sizing::switch_width [cells_with {{HOLD PGATE} {HOLD PBOOT}}] p
@@ -302,9 +366,9 @@ test netlist-1.7 {missing netlist file fails} -body {
     sizing::read_netlist /nonexistent/cells.spice
 } -returnCodes error -match glob -result {*missing or unreadable*}
 
-test netlist-1.8 {missing compensation capacitor fails} -body {
-    sizing::coupling_capacitors [cells_with {{XCC HOLD CP} {XCC CP VSS}}]
-} -returnCodes error -match glob -result {*no cap_mim capacitor between HOLD and CP*}
+test netlist-1.8 {missing compensation device fails} -body {
+    sizing::compensation_width [cells_with {{XMC CY HOLD CY} {XMC CY VSS CY}}]
+} -returnCodes error -match glob -result {*no sky130_fd_pr__nfet_01v8 line with its gate on HOLD*}
 
 test netlist-1.9 {a netlist without boost_ref fails} -body {
     sizing::require_cells [cells_with {boost_ref other_rail}]
@@ -331,6 +395,15 @@ test netlist-1.14 {the bench cells with their port orders pass} -body {
     sizing::require_cells [sizing::read_netlist [netlist_file $cells]]
 } -result {}
 
+test netlist-1.15 {a device on HOLD whose drain differs from its source is no compensation} -body {
+    sizing::compensation_lines [cells_with {{XMC CY HOLD CY} {XMC CY HOLD VIN}}]
+} -returnCodes error -match glob -result {*no sky130_fd_pr__nfet_01v8 line with its gate on HOLD*}
+
+test netlist-1.16 {compensation fingers on two nets fail} -body {
+    set lines [cells_with [list {XMCV CY} "XMC2 CZ HOLD CZ VSS sky130_fd_pr__nfet_01v8 w=1\nXMCV CY"]]
+    list [sizing::compensation_width $lines] [catch {sizing::compensation_node $lines} message] $message
+} -result {12.88 1 {sizing: the compensation devices sit on more than one net (cy, cz)}}
+
 # ---------------------------------------------------------------- extracted netlist
 
 test extracted-1.1 {finger lines found by connectivity and summed, dummies left out} -body {
@@ -353,10 +426,15 @@ test extracted-1.2 {new NMOS width scales both fingers and keeps every other lin
          [expr {[changed $lines $wider] eq [sizing::switch_lines $lines n]}]
 } -result {6.9 3.0 1 1}
 
-test extracted-1.3 {hold and compensation capacitors are MIMs, never parasitic C lines} -body {
+test extracted-1.3 {hold capacitor is the MIM and the compensation device its four fingers} -body {
     set lines [sizing::read_netlist $extracted]
-    concat [sizing::hold_capacitors $lines] [sizing::coupling_capacitors $lines]
-} -result {{@c.xdut.x8.c1[capacitance]} {@c.xdut.x9.c1[capacitance]}}
+    set names {}
+    foreach index [sizing::compensation_lines $lines] {
+        lappend names [lindex [sizing::words [lindex $lines $index]] 0]
+    }
+    list [sizing::hold_capacitors $lines] $names [format %.2f [sizing::compensation_width $lines]] \
+         [sizing::compensation_node $lines]
+} -result {{{@c.xdut.x8.c1[capacitance]}} {X9 X11 X12 X13} 11.88 cy}
 
 test extracted-1.4 {deck probes the first finger of each switch and makes VB} -body {
     set text [sizing::deck title /run/header.spice /run/cells.spice [sizing::read_netlist $extracted]]
@@ -366,8 +444,10 @@ test extracted-1.4 {deck probes the first finger of each switch and makes VB} -b
          [regexp {\nXboost +vb avdd 0 boost_ref\n} $text] \
          [regexp {\nVavdd +avdd +0 \{avdd\}\n} $text] \
          [regexp {\nlet sz_ch = @c\.xdut\.x8\.c1\[capacitance\]\n} $text] \
-         [regexp {\nlet sz_cc = @c\.xdut\.x9\.c1\[capacitance\]\n} $text]
-} -result {1 1 1 1 1 1 1}
+         [regexp {\nmeas tran compensation_track find v\(xdut\.cy\) at=4\.99e-0?7\n} $text] \
+         [regexp {\nmeas tran compensation_hold find v\(xdut\.cy\) at=6e-0?7\n} $text] \
+         [regexp {\nsave [^\n]* v\(xdut\.cy\) } $text] [string match *sz_cc* $text]
+} -result {1 1 1 1 1 1 1 1 1 0}
 
 test extracted-1.5 {a dummy gated by NGATE on the VIN diffusion alone never matches} -body {
     set lines [sizing::read_netlist $extracted]
@@ -385,9 +465,10 @@ sz_vtp = 9.338755000000e-01
 sz_ln = 1.500000000000e-07
 sz_lp = 1.500000000000e-07
 sz_ch = 9.812450000000e-13
-sz_cc = 2.645000000000e-15
 sz_vb_track = 1.792100000000e+00
 sz_vb_hold = 1.788400000000e+00
+sz_compensation_track = 8.999200000000e-01
+sz_compensation_hold = 1.788300000000e+00
 sz_vin_min = 9.000000000000e-01
 sz_vin_max = 1.100000000000e+00
 sz_hold_min = -3.311000000000e-04
@@ -408,8 +489,9 @@ sz_end
 test results-1.1 {a complete log is read} -body {
     set run [sizing::parse_results $log]
     list [dict get $run step] [dict get $run toxe_p] [format %.4e [sizing::cox $run n]] \
-         [dict get $run cc] [dict get $run vb_track] [dict get $run vb_hold]
-} -result {-3.31200000000e-04 4.23e-09 8.3248e-03 2.645000000000e-15 1.792100000000e+00 1.788400000000e+00}
+         [dict get $run vb_track] [dict get $run vb_hold] \
+         [dict get $run compensation_track] [dict get $run compensation_hold]
+} -result {-3.31200000000e-04 4.23e-09 8.3248e-03 1.792100000000e+00 1.788400000000e+00 8.999200000000e-01 1.788300000000e+00}
 
 test results-1.2 {a missing result fails} -body {
     sizing::parse_results [regsub {sz_ch = \S+\n} $log {}]
@@ -431,9 +513,9 @@ test results-1.6 {an empty log fails} -body {
     sizing::parse_results {}
 } -returnCodes error -result {sizing: the simulation gave no result sz_step}
 
-test results-1.7 {a missing compensation capacitance fails} -body {
-    sizing::parse_results [regsub {sz_cc = \S+\n} $log {}]
-} -returnCodes error -result {sizing: the simulation gave no result sz_cc}
+test results-1.7 {a missing compensation node reading fails} -body {
+    sizing::parse_results [regsub {sz_compensation_hold = \S+\n} $log {}]
+} -returnCodes error -result {sizing: the simulation gave no result sz_compensation_hold}
 
 test results-1.8 {a garbled boost rail fails} -body {
     sizing::parse_results [regsub {sz_vb_hold = \S+} $log {sz_vb_hold = nan}]
@@ -442,6 +524,14 @@ test results-1.8 {a garbled boost rail fails} -body {
 test results-1.9 {both hold readings failed still fail the step} -body {
     sizing::parse_results [regsub {sz_step = \S+} $log {sz_step = 2.000000000000e+09}]
 } -returnCodes error -match glob -result {*measure behind sz_step failed*}
+
+test results-1.10 {a garbled compensation node reading fails} -body {
+    sizing::parse_results [regsub {sz_compensation_track = \S+} $log {sz_compensation_track = ****}]
+} -returnCodes error -result {sizing: the simulation result sz_compensation_track is not a number: "****"}
+
+test results-1.11 {a compensation node reading left at its failing value fails} -body {
+    sizing::parse_results [regsub {sz_compensation_hold = \S+} $log {sz_compensation_hold = 1.000000000000e+09}]
+} -returnCodes error -match glob -result {*measure behind sz_compensation_hold failed*}
 
 # ---------------------------------------------------------------- bench
 
@@ -494,7 +584,8 @@ proc fake_simulator {curve} {
         regexp -line {^XMN .*\sw=(\S+)} $cells -> wn
         set step [expr {4e-4 - 2e-4 * $wn + @CURVE@ * ($wn - 1.5) ** 2}]
         foreach {name value} [list step $step vtn 0.88 vtp -0.93 ln 1.5e-7 lp 1.5e-7 \
-                                  ch 1.017e-12 cc 2.65e-15 vb_track 1.8 vb_hold 1.8 \
+                                  ch 1.017e-12 vb_track 1.8 vb_hold 1.8 \
+                                  compensation_track 0.9 compensation_hold 1.8 \
                                   vin_min 0.9 vin_max 1.1 hold_min $step hold_max $step] {
             puts "sz_$name = $value"
         }
@@ -544,6 +635,18 @@ test bench-1.7 {the fit error is the step's departure from the fitted line at th
     list $status [expr {abs([figure $output fit_error_mv] - 0.140625) < 2e-5}] \
          [regexp -line {^lov_n_um = \S+$} $output] [regexp -line {^lov_p_um = \S+$} $output]
 } -result {0 1 1 1}
+
+test bench-1.8 {the drawn compensation width and the one that nulls the drawn step} -body {
+    lassign [run_bench [fake_simulator 0.0]] status output
+    set cox [expr {3.9 * 8.8541878128e-12 / 4.1e-9}]
+    set gain [expr {2 * $cox * [figure $output lov_n_um] * 1e-6 * 0.9 / 1.017e-12}]
+    set expected [expr {11.88 - [figure $output step_drawn_mv] * 1e-3 / $gain * 1e6}]
+    list $status [figure $output wc_um] [expr {abs([figure $output wc_sized_um] - $expected) < 1e-3}]
+} -result {0 11.8800 1}
+
+test bench-1.9 {a core without a compensation device fails before any run} -body {
+    run_bench {exit 1} [string map {{XMC CY HOLD CY} {XMC CY VSS CY}} $cells]
+} -match glob -result {1 {sizing: hold_core holds no sky130_fd_pr__nfet_01v8 line with its gate on HOLD*}}
 
 # ---------------------------------------------------------------- summary
 
