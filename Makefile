@@ -11,7 +11,7 @@ CELLS    := hold_core gate_driver buffer_ota bias test_mux boost_ref
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 TESTS    := $(sort $(wildcard tests/*.test))
 
-.PHONY: all netlist rtl test unit signoff pending accuracy recorded crossings clean
+.PHONY: all netlist rtl test unit signoff pending accuracy recorded crossings sensitivity clean
 .DELETE_ON_ERROR:
 
 # ---------------------------------------------------------------- main job
@@ -115,36 +115,67 @@ recorded: netlist rtl
 	@for corner in typical slow_cold fast_hot; do \
 	  signoff sim $(CONFIG) mux_unpowered --corner $$corner -j 1 --out build/signoff/mux_$$corner || exit 1; \
 	done
+	@for corner in typical slow_cold fast_hot; do \
+	  signoff sim $(CONFIG) power_sequence --corner $$corner --samples 0 -j 1 \
+	    --out build/signoff/power_sequence_$$corner || exit 1; \
+	done
 	@for corner in typical fast_hot; do \
 	  signoff sim $(CONFIG) noise --corner $$corner --samples 0 -j 1 --out build/signoff/noise_$$corner || exit 1; \
 	done
 
-# each block's shortest bench at the crossings of the specification's ranges,
-# outside CI, CROSSING_JOBS at a time; the row lines are collected in
-# build/crossings/rows.txt
-CROSSINGS := ss_cold_dvdd_high ff_hot_dvdd_low ss_cold_passives_low ff_hot_passives_high \
-             ss_cold_dvdd_high_passives_low ff_hot_dvdd_low_passives_high \
-             tt_dvdd_high_avdd_low tt_dvdd_low_avdd_high
-CROSSING_BENCHES := pedestal stability startup boost
-CROSSING_JOBS    := 4
+# ---------------------------------------------------------------- crossings
+
+# The pedestal runs at every crossing, with mismatch at the two largest 0.9 V
+# steps, and each block's shortest other bench at the four largest. A failed
+# run fails the target only once the summary is written, because a missed
+# row is a result to keep.
+CROSSING_CONFIG   := benches/crossings.toml
+CROSSING_DIR      := build/crossings
+CROSSING_TOOL     := tclsh scripts/crossings.tcl
+CROSSING_BENCHES  := stability startup boost long_track
+CROSSING_JOBS     := 4
+CROSSING_MISMATCH := 2
+CROSSING_WORST    := 4
+CROSSING_SAMPLES  := 10
+# CROSSING_ONLY=NAME,NAME runs just those crossings, to try the target quickly
+CROSSING_ONLY     :=
 
 crossings: netlist rtl layout
-	@rm -rf build/crossings; mkdir -p build/crossings
-	@for corner in $(CROSSINGS); do \
-	  for bench in $(CROSSING_BENCHES); do echo "$$bench $$corner"; done; \
-	done | xargs -P $(CROSSING_JOBS) -L 1 sh -c \
-	  'signoff sim benches/crossings.toml $$0 --corner $$1 --samples 0 -j 1 --out build/crossings/$${0}_$$1 \
-	     > build/crossings/$${0}_$$1.log 2>&1; echo $$? > build/crossings/$${0}_$$1.status'
-	@status=0; \
-	for corner in $(CROSSINGS); do \
-	  for bench in $(CROSSING_BENCHES); do \
-	    log=build/crossings/$${bench}_$$corner.log; \
-	    test "$$(cat build/crossings/$${bench}_$$corner.status)" = 0 || { echo "failed: $$log"; status=1; }; \
-	    grep -h "^row \|^$$bench " $$log >> build/crossings/rows.txt || status=1; \
-	  done; \
+	@rm -rf $(CROSSING_DIR); mkdir -p $(CROSSING_DIR)
+	@set -o pipefail; failed=""; \
+	crossing_run() { \
+	  out=$$1; shift; \
+	  signoff sim $(CROSSING_CONFIG) "$$@" -j $(CROSSING_JOBS) --out $(CROSSING_DIR)/$$out 2>&1 \
+	    | tee $(CROSSING_DIR)/$$out.log || failed="$$failed $$out"; \
+	}; \
+	corners=$$($(CROSSING_TOOL) corners $(CROSSING_CONFIG) "$(CROSSING_ONLY)") || exit 1; \
+	crossing_run pedestal pedestal --corner $$corners --samples 0; \
+	picked=$$($(CROSSING_TOOL) pick $(CROSSING_DIR)/pedestal $$corners $(CROSSING_MISMATCH)) || exit 1; \
+	for corner in $$picked; do \
+	  crossing_run mismatch_$$corner pedestal --corner $$corner --samples $(CROSSING_SAMPLES); \
 	done; \
-	cat build/crossings/rows.txt; \
-	exit $$status
+	picked=$$($(CROSSING_TOOL) pick $(CROSSING_DIR)/pedestal $$corners $(CROSSING_WORST)) || exit 1; \
+	for bench in $(CROSSING_BENCHES); do \
+	  crossing_run $$bench $$bench --corner $${picked// /,} --samples 0; \
+	done; \
+	$(CROSSING_TOOL) summary $(CROSSING_DIR) $(CROSSING_CONFIG) $$corners $(CROSSING_MISMATCH) \
+	  $(CROSSING_WORST) $(CROSSING_SAMPLES) "$(CROSSING_BENCHES)" > $(CROSSING_DIR)/summary.txt \
+	  || failed="$$failed summary"; \
+	if [ -n "$$failed" ]; then \
+	  echo "" >> $(CROSSING_DIR)/summary.txt; \
+	  echo "Failed:$$failed" >> $(CROSSING_DIR)/summary.txt; \
+	fi; \
+	echo "== $(CROSSING_DIR)/summary.txt"; cat $(CROSSING_DIR)/summary.txt; \
+	[ -z "$$failed" ]
+
+# ---------------------------------------------------------------- sensitivity
+
+# DVDD slope and cap-corner spread of the 0.9 V step, outside CI
+SENSITIVITY := tt_dvdd_1v62,tt_dvdd_1v98,ss_cold_dvdd_1v62,ss_cold_dvdd_1v98,tt_passives_low,tt_passives_high
+
+sensitivity: netlist rtl layout
+	signoff sim benches/sensitivity.toml pedestal --corner $(SENSITIVITY) --samples 0 -j 6 \
+	  --out build/sensitivity
 
 clean:
 	rm -rf build

@@ -34,6 +34,7 @@ save v(vout) v(vin) v(sample) i(vdvdd) i(vavdd) v(dvdd) v(xdut.hold) v(xdut.trk)
 + v(xdut.xcore.bot) v(xdut.xcore.bmid) v(xdut.xcore.pboot) v(xdut.xcore.ncas)
 + v(xdut.xcore.x) v(xdut.xcore.xb) v(xdut.xcore.ym) v(xdut.xcore.sn) v(xdut.xcore.up)
 + v(xdut.xcore.trkv) v(xdut.xcore.hldv) v(xdut.xcore.cy) v(xdut.xcore.cym)
++ v(xdut.xcore.dlow)
 let tstop = tlast + 1.1u
 tran 1n $&tstop
 

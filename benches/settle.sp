@@ -48,6 +48,7 @@ save v(vout) v(vin) v(sample) v(dvdd) v(xdut.hold) v(xdut.trk) v(xdut.trkb) v(xd
 + v(xdut.xcore.bmid) v(xdut.xcore.pboot) v(xdut.xcore.ncas) v(xdut.xcore.x)
 + v(xdut.xcore.xb) v(xdut.xcore.ym) v(xdut.xcore.sn) v(xdut.xcore.up) v(xdut.xcore.trkv)
 + v(xdut.xcore.hldv) v(xdut.xcore.cy) v(xdut.xcore.cym)
++ v(xdut.xcore.dlow)
 tran 1n $&tstop
 
 * readings: step edges are the 4th and 8th falling SAMPLE edges

@@ -373,8 +373,8 @@ of the pedestal bench, VB at the operating point spans 1.50 to 1.92 V, and
 the 0.9 V hold step stays within 0.93 mV (pedestal bench at typical, sf_cold
 and fs_hot). No row judges VB in mismatch.
 
-17. Hold step following DVDD (open)
-===================================
+17. Hold step following DVDD
+============================
 
 The boost rail made the NMOS channel charge independent of DVDD, yet the
 0.9 V step still moves by about +3.6 mV per volt of DVDD. At the crossings
@@ -393,8 +393,8 @@ crossings above (pedestal bench on the copy's extraction), so the PMOS gate
 swing is not the main path. The remaining suspects are the timing of the
 turn-off, which DVDD sets through the cascode gate of MB8 and the inverters
 on TRK, and with it the share of the NMOS charge that the still-conducting
-PMOS returns to VIN (turnoff_skew_ps of the settle bench). They have not
-been isolated, and the miss stands in the pending list.
+PMOS returns to VIN (turnoff_skew_ps of the settle bench). Note 19 isolates
+that path and removes it, and note 20 removes the spread of CC.
 
 18. Pedestal added at power-up by the model
 ===========================================
@@ -408,3 +408,128 @@ showed it, because the sequencer bench runs the model at its default
 parameters, whose pedestal is zero, and it was found by reading the model.
 The model now takes only a change from 1 to 0 as a hold edge.
 
+19. Turn-off timed by DVDD
+==========================
+
+At the hold edge, NGATE fell through MB9, whose gate X came from an inverter
+on DVDD, and through the cascode MB8, whose gate sat on DVDD. PGATE also rose
+from DVDD. CP rose from VB 150 to 250 ps before the NMOS turned off, so part of
+CC's charge went back to VIN through the still-conducting NMOS, and a faster
+NGATE fall at high DVDD left more of it on HOLD. At typical the PMOS turned off
+383 ps after SAMPLE fell, CP crossed half of VB at 382 ps and the NMOS turned
+off at 555 ps (scratch edge deck on the extracted core). The pedestal bench at
+the corners of ``benches/sensitivity.toml`` gave a slope of +3.14 mV per volt
+of DVDD at typical and +3.75 mV/V at ss and -40 C, with AVDD at 3.3 V (``signoff
+sim`` of the pedestal bench on the previous core, with the 2 pF SAR load).
+
+TRK and TRKB now enter a cross-coupled level shifter on VB (MLN1, MLN2, MLP1,
+MLP2). Every local gate of the core (X, PGATE, XB, SN, UP, PBOOT and the
+compensation node) switches on VB from its outputs, and MB8's gate follows X
+(note 21). DVDD then sets only the delay of the level shifter, which every edge
+shares. A PMOS on VB whose gate swings to DVDD does not turn off when VB is
+above DVDD (VB reaches 1.92 V in mismatch against a DVDD of 1.62 V), which is
+why no VB PMOS sees TRK directly.
+
+The slope is now -0.05 mV/V at typical and -0.18 mV/V at ss and -40 C
+(``make sensitivity`` on the final core, 0.9 V steps of +0.086 and +0.069 mV
+at typical and +0.207 and +0.142 mV at ss and -40 C, for DVDD 1.62 and
+1.98 V).
+
+20. Compensation charge that follows the oxide
+==============================================
+
+CC, the 1 x 1 um MIM, spreads by +31 % and -25 % over the cap corner. Its
+charge does not scale with anything that it cancels, so the 0.9 V step moved
+by 1.66 mV between passives low and high at typical (``signoff sim`` of the
+pedestal bench at the corners of ``benches/sensitivity.toml`` on the previous
+core). A larger MIM with a smaller swing does not help, because every MIM
+spreads by at least its area term of about 11 %. Injecting the MIM charge only
+once the NMOS is off removes the race of note 19 but not the spread, and it
+gave 1.82 mV between the cap ends in a scratch copy of the extracted core.
+
+CC is replaced by MC, an nfet_01v8 with its gate on HOLD and its drain and
+source both on CY. MCV holds CY on VIN during track, and MCP1 and MCP2 pull it
+to VB in hold once UP has fallen, that is once NGATE is down and both switches
+are off. The gate of MC never rises above its diffusion, so MC never inverts
+and the charge that it puts on HOLD is its overlap charge, 2 Cox Lov Wc (VB -
+VIN). It has no cap corner, follows the same oxide and overlap as MN, and does
+not race with the turn-off. The sizing bench counts it in Algorithm 1 with the
+overlap length fitted for MN.
+
+The charge falls as VIN rises, so the step now has a linear term of about
+-6 mV per volt over the span (+2.67 mV at 0.5 V and -2.07 mV at 1.3 V at
+typical). A linear pedestal is a gain error and does not reach the SFDR, and
+the span row allows 5 mV. The step moves by -0.93 mV per volt of VB, against
++3.8 mV/V with CC (scratch copies of both extracted cores with a source of
++-0.1 V in series with the core's VB pin), so VB's offset in mismatch (note
+16) moves the step by less than 0.2 mV.
+
+MC was refitted on the extracted core to 11.88 um in four fingers, where the
+steps at sf_cold and fs_hot are nearly equal and opposite over the 28
+crossings of ``benches/crossings.toml`` (scratch runs of the pedestal bench on
+the extracted core at two finger widths). The spread between passives low and
+high is now 0.25 mV at typical (``make sensitivity`` on the final core).
+
+21. NGATE sag in a long track
+=============================
+
+With MB8's gate on a rail, NGATE leaked away through MB8 and MB9 during a
+long track, 3.0 mV/us at fast_hot and 0.9 V in a scratch copy of the
+extracted core. After a 100 us track the first 0.9 V step was 1.42 mV above a
+normal one at fast_hot (long_track bench on the same copy).
+
+MB8's gate now follows X, so MB8 is off in track, and MB11 holds NCAS on VB
+there, so MB8 sees -1.8 V from gate to source. MB8's gate alone left 0.96
+mV/us and a difference of 0.52 mV, because NCAS rested at 0.11 V. A longer MB2
+(1.5 um) changed nothing, because its off current was already 0.3 pA. The
+inverter that drives X is 3 um and 1.5 um wide, so that NGATE still falls as
+fast as with MB8 on VB: the NMOS turns off 560 ps after SAMPLE falls at
+typical against 552 ps, 717 ps at slow_cold against 716 ps and 484 ps at
+fast_hot against 469 ps (scratch edge deck). The sag is now 0.16 mV/us at
+fast_hot.
+
+The long_track bench gives at most 0.061 mV between the first and a normal
+hold (fs_hot, ``signoff sim`` of the bench at the five corners). Copies of
+the bench with longer tracks gave 0.142 mV after 300 us, 0.268 mV after 600
+us and 0.434 mV after 1 ms at fast_hot, and 0.127, 0.227 and 0.358 mV at
+fs_hot (scratch runs on the extracted core), so the row holds for tracks of
+up to 600 us.
+
+22. VB ripple from the local gates
+==================================
+
+With the local gates on VB, the core drew 0.36 pC from VB at each hold edge
+and 0.19 pC at each track edge at typical (scratch run with a source in
+series with each VB device). On the 10 pF CD, VB rippled by 35 mV at typical
+and 44 mV at fast_hot, more than the 1 % band of the start-up rows, and
+boost_startup read the full run (``signoff sim`` of the boost bench at
+typical). boost_ref now has MDEC, 10 pF of thin-oxide gate under CD, which
+VB's 1.84 V peak allows. The ripple is 17 to 21 mV and boost_startup at most
+6.38 us (slow_cold), against 5.89 us before (``signoff sim`` of the boost
+bench at the five corners). The extra load of 1.1 to 1.9 uA through the
+buffer's 10 kohm lowers VB to 1.773 V at fs_hot, inside the 1.764 V bound of
+boost_level.
+
+23. TOP under VB at the hold edge
+=================================
+
+CB gives part of its charge to NGATE (about 31 fF) at every track start, so
+the plate voltage is below VB when BOT is grounded at the hold edge, and TOP
+falls to 0.42 V under VB at 1.3 V and typical. MB2's p+ drain on VB is then
+forward-biased into the TOP well: 0.38 V at typical (settle bench). CB is now
+16 um square (520 fF). The junction rows give at most 0.213 V for VB over TOP
+(fast_hot) and -0.043 V for the lowest BOT (fs_hot) (``signoff sim`` of the
+settle bench at the five corners). The higher NGATE moved the 0.9 V step by
+-1.4 mV, and MC was refitted (note 20).
+
+24. Buffer offset in the track check
+====================================
+
+The pedestal bench held VOUT within 10 mV of VIN at every hold edge as its
+proof of tracking. Mismatch sample 7 gave a buffer offset of 12.9 mV at all
+three mismatch corners, and the bench printed no figure. The buffer alone
+gave an offset of 3 mV rms over 60 seeds at typical (scratch operating point
+of bias and buffer), so 13 mV is a tail case and not a fault. The check now
+holds the offset at every edge within 10 mV of the offset at 0.5 V, and below
+50 mV. A switch that never closes, or a dead buffer, still moves the offset
+by the 200 mV between levels.

@@ -466,3 +466,77 @@ change. The reviewer worked cases on a reduced copy of the core.
      - minor
      - boost_ref's output resistance keeps the shift small (section 3).
      - ``prodtest`` agreement rows.
+
+6. Review of the drawn core
+===========================
+
+The drawn core, with the model, the sequencer and the datasheet, was reviewed
+at its landing from a clean clone, by running the README's commands, single
+benches and crossings of the ranges on a scratch copy. Its findings and the
+answers of the present core are entered below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - The 0.9 V step met the locked corners only because each paired a DVDD
+       end with a passives end that cancelled it. Crossings reached -1.865 and
+       +1.722 mV, through a turn-off timed by DVDD and the cap corner of CC.
+     - serious
+     - The local gates switch on VB behind a level shifter (design notes,
+       note 19), and an NMOS overlap device on HOLD replaces CC (note 20).
+     - ``make sensitivity`` (DVDD slope, cap spread); ``make crossings``
+       (section 3); ``pedestal`` at every corner in CI.
+   * - D2
+     - NGATE sagged by 3.4 to 3.6 mV/us in a long track, so the first step
+       after 100 us moved by 1.66 mV at fast_hot.
+     - serious
+     - MB8 is off in track and NCAS rests on VB (note 21). The datasheet
+       gives 600 us as the longest track.
+     - ``hold_step_long_track`` at fast_hot and fs_hot in CI.
+   * - D3
+     - With DVDD at 0 V the input loaded its source with 3.5 mA through the
+       PMOS junctions in the DVDD wells.
+     - serious
+     - Absolute maximum ratings and a power-sequencing rule in the datasheet.
+     - ``power_sequence`` (``make recorded``), section 3.
+   * - D4
+     - The macro benches loaded VOUT with its wire only.
+     - serious
+     - ``benches/macro.inc`` loads VOUT with the 2 pF SAR array and ATEST with
+       the pad and tester.
+     - Every macro row in CI.
+   * - D5
+     - ``make`` failed on a fresh clone.
+     - serious
+     - ``make`` builds the drawn core before its run.
+     - CI runs ``make`` on its clean clone before ``make test``.
+   * - D6
+     - MB2's drain on VB was forward-biased into the TOP well by up to 0.46 V.
+     - serious
+     - CB is 16 um square (note 23).
+     - ``junction_vb_over_top`` and ``junction_bot_low`` in CI.
+   * - D7
+     - The buffer's output noise is about the quantisation noise of a 10-bit
+       step, and the ENOB rows are noise-free.
+     - serious
+     - Open. A quieter buffer and a noise row come with its drawing.
+     - ``noise`` (``make recorded``).
+   * - D8
+     - The buffer's phase margin with the ATEST load falls to 46.5 deg at ss,
+       -40 C with passives low.
+     - minor
+     - Kept in view for the buffer's drawing.
+     - ``stability`` at the four worst crossings (section 3).
+   * - D9
+     - VB's mismatch moved the 0.9 V step far more than the switch's own.
+     - serious
+     - The step now moves by -0.93 mV per volt of VB (note 20).
+     - ``hold_step_0v9_mismatch``; mismatch at the two worst crossings
+       (section 3).

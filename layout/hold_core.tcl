@@ -45,6 +45,9 @@ set devices {
     MCV    n     1.0     0.15    1        CY      NGATE   VIN     VSS
     MCP1   p     1.0     0.15    1        CYM     TRKV    VB      VB
     MCP2   p     1.0     0.15    1        CY      UP      CYM     VB
+    MDP    p     0.42    1.0     1        DLOW    DVDD    VB      VB
+    MDN    n     0.42    0.15    1        DLOW    DVDD    VSS     VSS
+    MLK    n     0.42    0.15    1        TRKV    DLOW    VSS     VSS
 }
 
 # capacitor side (um)  top    bottom
@@ -62,8 +65,8 @@ set row {
     gap 2.0   MB8 MSN  gap 1.6
     MB9 MIN MLN1 MLN2
     well DVDD MB4P tap end  gap 0.5
-    well VB   tap MIP MB6 MXP MB11 MYP1 MYP2 MSP MUP MLP1 MLP2 MCP1 MCP2 tap end
-    MXN MYN1 MYN2 MUN
+    well VB   tap MIP MB6 MXP MB11 MYP1 MYP2 MSP MUP MLP1 MLP2 MCP1 MCP2 MDP tap end
+    MXN MYN1 MYN2 MUN MLK MDN
 }
 
 # ---------------------------------------------------------------- geometry

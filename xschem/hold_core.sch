@@ -281,3 +281,23 @@ C {devices/lab_pin.sym} 1020 2330 0 1 {name=l184 lab=NCAS}
 C {devices/lab_pin.sym} 1020 2300 0 1 {name=l185 lab=VB}
 T {minimum: NCAS on VB in track, so MB8
 leaks nothing off NGATE} 960 2360 0 0 0.2 0.2 {}
+T {level shifter state without DVDD} 1200 1900 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1250 2000 0 0 {name=MDP W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1230 2000 0 0 {name=l200 lab=DVDD}
+C {devices/lab_pin.sym} 1270 1970 0 1 {name=l201 lab=VB}
+C {devices/lab_pin.sym} 1270 2030 0 1 {name=l202 lab=DLOW}
+C {devices/lab_pin.sym} 1270 2000 0 1 {name=l203 lab=VB}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 2000 0 0 {name=MDN W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1480 2000 0 0 {name=l204 lab=DVDD}
+C {devices/lab_pin.sym} 1520 1970 0 1 {name=l205 lab=DLOW}
+C {devices/lab_pin.sym} 1520 2030 0 1 {name=l206 lab=VSS}
+C {devices/lab_pin.sym} 1520 2000 0 1 {name=l207 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1750 2000 0 0 {name=MLK W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1730 2000 0 0 {name=l208 lab=DLOW}
+C {devices/lab_pin.sym} 1770 1970 0 1 {name=l209 lab=TRKV}
+C {devices/lab_pin.sym} 1770 2030 0 1 {name=l210 lab=VSS}
+C {devices/lab_pin.sym} 1770 2000 0 1 {name=l211 lab=VSS}
+T {with DVDD absent both inputs are low and the shifter
+rests half way, so every VB gate draws current. DLOW
+then pulls TRKV down, which latches the hold state.
+L 1 um: MDP leaks little with VB 0.3 V over DVDD} 1210 2060 0 0 0.2 0.2 {}
