@@ -464,11 +464,15 @@ the span row allows 5 mV. The step moves by -0.93 mV per volt of VB, against
 +-0.1 V in series with the core's VB pin), so VB's offset in mismatch (note
 16) moves the step by less than 0.2 mV.
 
-MC was refitted on the extracted core to 11.88 um in four fingers, where the
-steps at sf_cold and fs_hot are nearly equal and opposite over the 28
-crossings of ``benches/crossings.toml`` (scratch runs of the pedestal bench on
-the extracted core at two finger widths). The spread between passives low and
-high is now 0.25 mV at typical (``make sensitivity`` on the final core).
+MC was refitted on the extracted core to 10.64 um in four fingers, where the
+largest steps of either sign over the 28 crossings of
+``benches/crossings.toml`` are nearly equal and opposite (scratch runs of the
+pedestal bench on the extracted core at two finger widths). The fit is
+sensitive to the routing of CY. Adding three devices to the bootstrap row
+(note 25) moved CY's track beside NGATE, its coupling to NGATE grew from 0.16
+to 0.98 fF, and the step rose by 0.38 mV at every corner, because NGATE's
+fall pulls CY below VIN after MCV has opened. MC was 11.88 um before that
+redraw.
 
 21. NGATE sag in a long track
 =============================
@@ -533,3 +537,17 @@ of bias and buffer), so 13 mV is a tail case and not a fault. The check now
 holds the offset at every edge within 10 mV of the offset at 0.5 V, and below
 50 mV. A switch that never closes, or a dead buffer, still moves the offset
 by the 200 mV between levels.
+
+25. Level shifter without DVDD
+==============================
+
+With DVDD at 0 V and AVDD up, TRK and TRKB are both low, so neither side of the
+level shifter is pulled down. Its outputs rested near 0.7 V, every local gate
+on VB drew current through both of its devices, and the core took about
+12 uA from VB, which sagged to 1.48 V at typical (power_sequence bench and a
+scratch copy of it with a source in series with each VB device). MDP and MDN
+now invert DVDD onto DLOW on VB, and MLK pulls TRKV down while DLOW is high,
+so the shifter latches the hold state and the switch stays open. VB then
+holds 1.79 to 1.80 V with DVDD absent (scratch copy of the power_sequence
+bench at typical, slow_cold and fast_hot). MDP is 1 um long because its gate
+sits on DVDD, up to 0.3 V under VB.

@@ -12,7 +12,7 @@ set devices {
     MND2   n     2.8     0.15    1        VIN     VSS     VIN     VSS
     MPD1   p     1.5     0.15    1        VIN     DVDD    VIN     DVDD
     MPD2   p     1.5     0.15    1        VIN     DVDD    VIN     DVDD
-    MC     n     11.88    0.15    4        CY      HOLD    CY      VSS
+    MC     n     10.64    0.15    4        CY      HOLD    CY      VSS
     MB1    n     3.0     0.15    1        BOT     XB      VSS     VSS
     MB2    p     1.0     0.5     1        VB      NGATE   TOP     TOP
     MB3    p     2.0     0.15    1        NGATE   PBOOT   TOP     TOP

@@ -246,7 +246,7 @@ C {devices/lab_pin.sym} 770 2000 0 1 {name=l165 lab=VB}
 T {minimum: cross-coupled on VB, so the local
 gates see no DVDD and VB PMOS stay off in track} 460 2060 0 0 0.2 0.2 {}
 T {compensation charge} -20 2200 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2300 0 0 {name=MC W=11.88 L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2300 0 0 {name=MC W=10.64 L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 2300 0 0 {name=l166 lab=HOLD}
 C {devices/lab_pin.sym} 20 2270 0 1 {name=l167 lab=CY}
 C {devices/lab_pin.sym} 20 2330 0 1 {name=l168 lab=CY}
