@@ -13,13 +13,17 @@ escrow-hold is the input track-and-hold of a 10-bit, 2 MS/s SAR ADC on a
 SKY130 SoC. A CMOS transmission gate on 01v8 devices samples the input onto
 a 1 pF cap_mim_m3_1, and a two-stage Miller OTA on g5v0d10v5 devices,
 connected as a unity-gain buffer, drives the 2 pF SAR array. The hold step
-is cancelled without trim. The NMOS width is sized against the PMOS and a
-1 x 1 um MIM (CC) that lifts HOLD at the hold edge, so that their charges
-are equal and opposite at 0.9 V (Setiabudi, Tamura and Tanno, "A Simple
-Transistors Width Adjustment Method on CMOS Transmission Gate Switch to
-Reduce Hold Error of S/H Circuit", Section II.D, Algorithm 1). The NMOS gate
-is bootstrapped to VIN + VB during track, where VB is a 1.8 V rail made from
-AVDD by a bandgap and a buffer, so the NMOS charge does not follow DVDD.
+is cancelled without trim. The switch is sized against a compensation
+NMOS (MC) whose gate is HOLD and whose drain and source rise from VIN to VB
+once both switches are off, so that the charges of the NMOS on one side and
+of the PMOS and MC on the other are equal and opposite at 0.9 V (Setiabudi,
+Tamura and Tanno, "A Simple Transistors Width Adjustment Method on CMOS
+Transmission Gate Switch to Reduce Hold Error of S/H Circuit", Section II.D,
+Algorithm 1). MC's charge is overlap charge of the same oxide as the NMOS, so
+it follows the process and not the MIM corner. The NMOS gate is bootstrapped
+to VIN + VB during track, where VB is a 1.8 V rail made from AVDD by a
+bandgap and a buffer, and the core's local gates switch on VB behind a level
+shifter, so neither the NMOS charge nor the turn-off timing follows DVDD.
 
 A test mode, started by a small sequencer on TEST_EN, stretches the hold to
 40 clocks and connects the buffer to the ATEST pad, so that a tester can
@@ -33,7 +37,7 @@ The block diagram is shown below.
                 DVDD domain (1.62-1.98 V)              |  AVDD domain (3.0-3.6 V)
                                                        |
     VIN --100R--+--[ switch pair + dummies ]--+ HOLD --|--[ buffer_ota ]--+---------- VOUT (2 pF)
-                |   NGATE      PGATE     CC --+        |     ^  INN <-----+
+                |   NGATE      PGATE     MC --+        |     ^  INN <-----+
                 |     ^          ^          CH 1 pF    |     | IBIAS      +--[ test_mux ]-- ATEST
                 | [ bootstrap ][ inverter ]   |        |  [ bias ]            ^
                 |     ^  hold_core           VSS       |                      | TEST_MODE
@@ -146,6 +150,43 @@ The macro is specified under the conditions in the following table.
      -
      - 1 pF, 10 pF and 10 Mohm
      -
+
+The ratings in the following table must not be exceeded, with or without
+power. The input limits keep the junctions of the core off, DVDD is the
+oxide rating of its 01v8 devices, and AVDD is the highest level at which the
+macro was simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Parameter
+     - Min
+     - Max
+   * - DVDD (V)
+     - -0.3
+     - 1.98
+   * - AVDD (V)
+     - -0.3
+     - 3.6
+   * - VIN (V)
+     - -0.3
+     - DVDD + 0.3
+   * - SAMPLE, SEQ_TRACK, TEST_MODE (V)
+     - -0.3
+     - DVDD + 0.3
+   * - ATEST (V)
+     - -0.3
+     - AVDD + 0.3
+
+The PMOS switch, its dummies and the bottom-plate gate MB4P sit with their
+VIN diffusions in n-wells on DVDD. With DVDD at 0 V and AVDD up, a 1.3 V
+source behind 100 ohm drives 2.7 to 3.5 mA into those wells and VIN is
+clamped at 0.94 to 1.03 V (``power_sequence`` bench, section 4). DVDD must
+therefore be up before VIN rises above 0.3 V, and VIN must return below
+0.3 V before DVDD is removed. AVDD may come up before or after DVDD. While
+DVDD is absent, the core's level shifter latches the hold state, so the
+switch stays open and VB holds its level.
 
 The characteristics are given at the five corners of the following table.
 In this kit's libraries sf holds a fast NMOS and a slow PMOS, and fs the

@@ -430,9 +430,9 @@ shares. A PMOS on VB whose gate swings to DVDD does not turn off when VB is
 above DVDD (VB reaches 1.92 V in mismatch against a DVDD of 1.62 V), which is
 why no VB PMOS sees TRK directly.
 
-The slope is now -0.05 mV/V at typical and -0.18 mV/V at ss and -40 C
-(``make sensitivity`` on the final core, 0.9 V steps of +0.086 and +0.069 mV
-at typical and +0.207 and +0.142 mV at ss and -40 C, for DVDD 1.62 and
+The slope is now -0.05 mV/V at typical and -0.19 mV/V at ss and -40 C
+(``make sensitivity`` on commit d9f3af5, 0.9 V steps of -0.051 and -0.070 mV
+at typical and +0.133 and +0.064 mV at ss and -40 C, for DVDD 1.62 and
 1.98 V).
 
 20. Compensation charge that follows the oxide
@@ -472,7 +472,8 @@ sensitive to the routing of CY. Adding three devices to the bootstrap row
 (note 25) moved CY's track beside NGATE, its coupling to NGATE grew from 0.16
 to 0.98 fF, and the step rose by 0.38 mV at every corner, because NGATE's
 fall pulls CY below VIN after MCV has opened. MC was 11.88 um before that
-redraw.
+redraw. The 0.9 V step now moves by 0.19 mV between passives low and high at
+typical, +0.054 and -0.135 mV (``make sensitivity`` on commit d9f3af5).
 
 21. NGATE sag in a long track
 =============================

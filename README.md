@@ -2,19 +2,21 @@
 
 escrow-hold is the input track-and-hold of a 10-bit, 2 MS/s SAR ADC on a SKY130 SoC. A CMOS transmission gate
 on 01v8 devices samples the input onto a 1 pF cap_mim_m3_1, and a two-stage Miller OTA on g5v0d10v5 devices,
-connected as a unity-gain buffer, drives the 2 pF SAR array. The hold step is cancelled without trim. The NMOS
-width is sized against the PMOS and a 1 x 1 um MIM (CC) that lifts HOLD at the hold edge, so that their charges
-are equal and opposite at 0.9 V (Setiabudi, Tamura and Tanno, "A Simple Transistors Width Adjustment Method on
-CMOS Transmission Gate Switch to Reduce Hold Error of S/H Circuit", Section II.D, Algorithm 1). The NMOS gate is
-bootstrapped to VIN + VB during track, where VB is a 1.8 V rail made from AVDD by a bandgap and a buffer
-(boost_ref), so the NMOS charge does not follow DVDD. The switch core is drawn in Magic (`layout/`), and every
-row runs on its capacitance extraction.
+connected as a unity-gain buffer, drives the 2 pF SAR array. The hold step is cancelled without trim. The switch
+is sized against a compensation NMOS (MC) whose gate is HOLD and whose drain and source rise from VIN to VB once
+both switches are off, so that the charges of the NMOS on one side and of the PMOS and MC on the other are equal
+and opposite at 0.9 V (Setiabudi, Tamura and Tanno, "A Simple Transistors Width Adjustment Method on CMOS
+Transmission Gate Switch to Reduce Hold Error of S/H Circuit", Section II.D, Algorithm 1). MC's charge is overlap
+charge of the NMOS's own oxide, so it does not follow the MIM corner. The NMOS gate is bootstrapped to VIN + VB
+during track, where VB is a 1.8 V rail made from AVDD by a bandgap and a buffer (boost_ref), and the core's local
+gates switch on VB behind a level shifter, so neither the NMOS charge nor the turn-off follows DVDD. The switch
+core is drawn in Magic (`layout/`), and every row runs on its capacitance extraction.
 
 ```
              DVDD domain (1.62-1.98 V)              |  AVDD domain (3.0-3.6 V)
                                                     |
  VIN --100R--+--[ switch pair + dummies ]--+ HOLD --|--[ buffer_ota ]--+---------- VOUT (2 pF)
-             |   NGATE      PGATE     CC --+        |     ^  INN <-----+
+             |   NGATE      PGATE     MC --+        |     ^  INN <-----+
              |     ^          ^          CH 1 pF    |     | IBIAS      +--[ test_mux ]-- ATEST
              | [ bootstrap ][ inverter ]   |        |  [ bias ]            ^
              |     ^  hold_core           VSS       |                      | TEST_MODE (level-shifted)
@@ -99,7 +101,7 @@ last line is `SIGNOFF PASS` is signed off. The commands are listed in the table 
 
 | Command | What it does |
 |---|---|
-| `make` | Builds the netlists and the sequencer, then runs the sampling bench at the typical corner and prints SFDR, ENOB and power |
+| `make` | Builds the netlists, the drawn core and the sequencer, then runs the sampling bench at the typical corner and prints SFDR, ENOB and power |
 | `make layout` | Draws hold_core with Magic into `build/layout/` |
 | `make layout-png` | Writes the picture of the drawn core, `doc/hold_core_layout.png` |
 | `make sequencer` | Runs the sequencer's self-checking testbench and its reset test in Icarus |
@@ -107,8 +109,9 @@ last line is `SIGNOFF PASS` is signed off. The commands are listed in the table 
 | `make plots` | Runs the benches behind the datasheet's plots and writes them into `doc/plots/` |
 | `make test` | Runs every tcltest suite, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `make accuracy` | Reruns the typical pedestal bench at reltol 1e-6 and fails if step_0v9_mv moves by more than 20 uV |
-| `make recorded` | Runs the unpowered-mux bench, which is kept out of CI; its result is recorded in the design review, section 3 |
-| `make crossings` | Runs the shortest bench of each block at the crossings of the specification's ranges (`benches/crossings.toml`), outside CI; the results are in the design review, section 3 |
+| `make recorded` | Runs the unpowered-mux, power-sequence and noise benches, which are kept out of CI; their results are recorded in the design review, section 3 |
+| `make crossings` | Runs the pedestal bench at the 28 crossings of `benches/crossings.toml`, mismatch at the two worst and each block's shortest other bench at the four worst, outside CI; the results are in the design review, section 3 |
+| `make sensitivity` | Runs the pedestal bench at the DVDD and passives ends of `benches/sensitivity.toml`, for the DVDD slope and cap-corner spread of the hold step |
 
 `.ci/run` installs the Debian packages that the checks use and runs `make test`.
 
