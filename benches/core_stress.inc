@@ -38,19 +38,19 @@ let dlow  = v(xdut.xcore.dlow)
 let gnd   = vin*0
 
 * 01v8 devices: kind 1 NMOS, 0 PMOS
-set stress_name   = ( MN    MND1  MC    MCV   MB4   MB4N  MB5   MB7   MB9   MB1   MB10  MXN   MYN1  MYN2  MUN   MIN   MLN1  MLN2  MP    MPD1  MB2   MB3   MB4P  MB6   MB11  MXP   MYP1  MYP2  MSP   MUP   MIP   MLP1  MLP2  MCP1  MCP2  MDP   MDN   MLK   )
-set stress_kind   = ( 1     1     1     1     1     1     1     1     1     1     1     1     1     1     1     1     1     1     0     0     0     0     0     0     0     0     0     0     0     0     0     0     0     0     0     0     1     1     )
-set stress_drain  = ( hold  vin   cy    cy    bot   bmid  pboot pboot ncas  bot   bmid  x     xb    ym    up    pgate hldv  trkv  hold  vin   vb    ngate bmid  pboot ncas  x     xb    xb    sn    up    pgate hldv  trkv  cym   cy    dlow  dlow  trkv  )
-set stress_gate   = ( ngate gnd   hold  ngate ngate trk   ngate trkv  x     xb    xb    trkv  up    trkv  sn    trkv  trk   trkb  pgate dvdd  ngate pboot trkb  trkv  x     trkv  trkv  up    trkv  sn    trkv  trkv  hldv  trkv  up    dvdd  dvdd  dlow  )
-set stress_source = ( vin   vin   cy    vin   bmid  vin   bot   bot   gnd   gnd   gnd   gnd   ym    gnd   gnd   gnd   gnd   gnd   vin   vin   top   top   vin   vb    vb    vb    vb    vb    vb    vb    vb    vb    vb    vb    cym   vb    gnd   gnd   )
-set stress_body   = ( gnd   gnd   gnd   gnd   gnd   gnd   gnd   gnd   gnd   gnd   gnd   gnd   gnd   gnd   gnd   gnd   gnd   gnd   dvdd  dvdd  top   top   dvdd  vb    vb    vb    vb    vb    vb    vb    vb    vb    vb    vb    vb    vb    gnd   gnd   )
+set stress_name   = ( MN    MND1  MC    MCV   MB4   MB4N  MB5   MB7   MB9   MB1   MB10  MXN   MYN1  MYN2  MUN   MIN   MLN1  MLN2  MP    MPD1  MB2   MB3   MB4P  MB6   MB11  MXP   MYP1  MYP2  MSP   MUP   MIP   MLP1  MLP2  MCP1  MCP2  MDP   MDN   MLK   MSK   )
+set stress_kind   = ( 1     1     1     1     1     1     1     1     1     1     1     1     1     1     1     1     1     1     0     0     0     0     0     0     0     0     0     0     0     0     0     0     0     0     0     0     1     1     0     )
+set stress_drain  = ( hold  vin   cy    cy    bot   bmid  pboot pboot ncas  bot   bmid  x     xb    ym    up    pgate hldv  trkv  hold  vin   vb    ngate bmid  pboot ncas  x     xb    xb    sn    up    pgate hldv  trkv  cym   cy    dlow  dlow  trkv  sn    )
+set stress_gate   = ( ngate gnd   hold  ngate ngate trk   ngate trkv  x     xb    xb    trkv  up    trkv  sn    trkv  trk   trkb  pgate dvdd  ngate pboot trkb  trkv  x     trkv  trkv  up    trkv  sn    trkv  trkv  hldv  trkv  up    dvdd  dvdd  dlow  up    )
+set stress_source = ( vin   vin   cy    vin   bmid  vin   bot   bot   gnd   gnd   gnd   gnd   ym    gnd   gnd   gnd   gnd   gnd   vin   vin   top   top   vin   vb    vb    vb    vb    vb    vb    vb    vb    vb    vb    vb    cym   vb    gnd   gnd   vb    )
+set stress_body   = ( gnd   gnd   gnd   gnd   gnd   gnd   gnd   gnd   gnd   gnd   gnd   gnd   gnd   gnd   gnd   gnd   gnd   gnd   dvdd  dvdd  top   top   dvdd  vb    vb    vb    vb    vb    vb    vb    vb    vb    vb    vb    vb    vb    gnd   gnd   vb    )
 set stress_pair   = ( gate-source gate-drain drain-source gate-body )
 
 * worst pair of every device
 let stress_worst = 0
 let stress_at = 0
 let stress_index = 1
-repeat 38
+repeat 39
   set k = "$&stress_index"
   let vd = $stress_drain[$k]
   let vg = $stress_gate[$k]

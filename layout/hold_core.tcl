@@ -48,6 +48,7 @@ set devices {
     MDP    p     0.42    1.0     1        DLOW    DVDD    VB      VB
     MDN    n     0.42    0.15    1        DLOW    DVDD    VSS     VSS
     MLK    n     0.42    0.15    1        TRKV    DLOW    VSS     VSS
+    MSK    p     0.42    1.0     1        SN      UP      VB      VB
 }
 
 # capacitor side (um)  top    bottom
@@ -65,7 +66,7 @@ set row {
     gap 2.0   MB8 MSN  gap 1.6
     MB9 MIN MLN1 MLN2
     well DVDD MB4P tap end  gap 0.5
-    well VB   tap MIP MB6 MXP MB11 MYP1 MYP2 MSP MUP MLP1 MLP2 MCP1 MCP2 MDP tap end
+    well VB   tap MIP MB6 MXP MB11 MYP1 MYP2 MSP MUP MLP1 MLP2 MCP1 MCP2 MDP MSK tap end
     MXN MYN1 MYN2 MUN MLK MDN
 }
 

@@ -301,3 +301,11 @@ T {with DVDD absent both inputs are low and the shifter
 rests half way, so every VB gate draws current. DLOW
 then pulls TRKV down, which latches the hold state.
 L 1 um: MDP leaks little with VB 0.3 V over DVDD} 1210 2060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1500 0 0 {name=MSK W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 980 1500 0 0 {name=l220 lab=UP}
+C {devices/lab_pin.sym} 1020 1470 0 1 {name=l221 lab=VB}
+C {devices/lab_pin.sym} 1020 1530 0 1 {name=l222 lab=SN}
+C {devices/lab_pin.sym} 1020 1500 0 1 {name=l223 lab=VB}
+T {keeper, L 1 um so MSN still wins: SN floats at the
+track edge, and NGATE rising through MSN lifted it
+0.23 V over VB} 960 1560 0 0 0.2 0.2 {}
