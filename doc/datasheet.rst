@@ -238,14 +238,15 @@ push the hold step the same way as its skew.
 =============================
 
 The figures in this section come from the CI run, ``bash .ci/run`` on a
-fresh clone of commit a1b42b7 on 2026-12-26, which ran ``signoff run`` on
+fresh clone of commit 769a082 on 2026-12-26, which ran ``signoff run`` on
 every configuration. Min and max are taken over the five corners of
-section 3, and typ is the typical corner. The view column says what was
-simulated. "Extracted" means that the drawn hold_core was simulated from
-its capacitance extraction and the other blocks from their schematics, and
-"schematic" means that no drawn block was in the run. Hold steps, droops,
-settling errors and agreements are magnitudes. A limit marked "own" is a
-design target of this macro, and the others are the specification's.
+section 3, and typ is the worst figure at the typical corner. The view
+column says what was simulated. "Extracted" means that the drawn hold_core
+was simulated from its capacitance extraction and the other blocks from
+their schematics, and "schematic" means that no drawn block was in the run.
+Hold steps, droops, settling errors and agreements are magnitudes. A limit
+marked "own" is a design target of this macro, and the others are the
+specification's.
 
 .. list-table::
    :header-rows: 1
@@ -259,32 +260,32 @@ design target of this macro, and the others are the specification's.
      - Limit
      - View
    * - Hold step at 0.9 V
-     - 0.016
-     - 0.069
-     - 0.296
+     - 0.020
+     - 0.059
+     - 0.336
      - mV
      - at most 1.5
      - extracted
    * - Hold step at 0.9 V, 10 mismatch samples at typical, sf_cold and
-       fs_hot (worst: sf_cold, sample 6)
-     - 0.002
-     -
-     - 0.925
+       fs_hot (worst: sf_cold, sample 4)
+     - 0.007
+     - 
+     - 0.728
      - mV
      - at most 1.5
      - extracted
-   * - Hold step at 0.5, 0.7, 0.9, 1.1 and 1.3 V (worst: fs_hot, 1.3 V)
-     - 0.016
-     - 0.525
-     - 0.666
+   * - Hold step at 0.5, 0.7, 0.9, 1.1 and 1.3 V (worst: sf_cold, 1.3 V)
+     - 0.020
+     - 2.343
+     - 2.498
      - mV
      - at most 5
      - extracted
    * - Buffer output from its final value 150 ns after the hold edge, after
        a 0.8 V step at the start of track
-     - 0.003
-     - 0.011
-     - 0.056
+     - 0.055
+     - 0.086
+     - 0.086
      - mV
      - at most 0.4
      - extracted
@@ -296,44 +297,52 @@ design target of this macro, and the others are the specification's.
      - at least 55
      - schematic
    * - SFDR, 64 coherent samples of a 0.8 Vpp 718.75 kHz sine
-     - 73.98
-     - 75.11
-     - 81.65
+     - 74.97
+     - 75.98
+     - 80.20
      - dB
      - at least 60
      - extracted
-   * - ENOB from the SINAD of the same samples
-     - 11.21
-     - 12.18
-     - 13.24
+   * - ENOB from the SINAD of the same samples, noise-free
+     - 11.36
+     - 12.31
+     - 12.92
      - bit
      - at least 9
      - extracted
    * - Power from DVDD and AVDD, 2 MS/s, typical corner only
-     -
-     - 0.634
-     -
+     - 
+     - 0.637
+     - 
      - mW
      - at most 1.5
      - extracted
    * - Droop over 20 us at 0.5, 0.9 and 1.3 V, fast_hot only
-     - 0.631
-     -
-     - 0.698
+     - 0.509
+     - 
+     - 0.575
      - mV
      - at most 1
      - extracted
+   * - First 0.9 V hold step after a 100 us track less a normal one,
+       fast_hot and fs_hot only
+     - 0.060
+     - 
+     - 0.062
+     - mV
+     - own, at most 0.3
+     - extracted
    * - Tracking time constant, 100 ohm source, 0.5 to 1.3 V
-     - 0.311
-     - 0.398
-     - 0.477
+     - 0.292
+     - 0.352
+     - 0.424
      - ns
      - own, at most 1.0
      - extracted
    * - Spread of the tracking time constant over the span
-     - 0.016
-     - 0.032
-     - 0.045
+     - 0.009
+     - 0.012
+     - 0.024
      - ns
      - own, at most 0.3
      - extracted
@@ -345,51 +354,65 @@ design target of this macro, and the others are the specification's.
      - at most 10
      - schematic
    * - Boost rail VB with the core as its load
-     - 1.784
-     - 1.800
-     - 1.800
+     - 1.771
+     - 1.789
+     - 1.789
      - V
      - own, 1.764 to 1.836
      - extracted
    * - Boost rail start-up from AVDD at 90 %
      - 0
-     - 3.46
-     - 5.89
+     - 4.41
+     - 6.39
      - us
      - own, at most 10
      - extracted
+   * - Largest VB over TOP (forward bias of MB2's drain)
+     - 0.170
+     - 0.189
+     - 0.214
+     - V
+     - own, at most 0.3
+     - extracted
+   * - Lowest BOT (forward bias of the n+ diffusions on BOT)
+     - -0.040
+     - -0.033
+     - -0.024
+     - V
+     - own, at least -0.3
+     - extracted
    * - Test-mode pedestal at ATEST against the normal-mode hold step
-     - 0
-     - 0.007
-     - 0.074
+     - 0.017
+     - 0.029
+     - 0.056
      - mV
      - at most 0.3
      - extracted
    * - Test-mode droop at ATEST against the normal-mode droop
      - 0
      - 0
-     - 0
+     - 0.0005
      - mV
      - at most 0.3
      - extracted
    * - Held value of the model against the transistors, five levels
-     - 0.009
-     - 0.034
+     - 0.001
      - 0.047
+     - 0.068
      - mV
      - at most 0.3
      - model against extracted
    * - SFDR of the model, 1024 coherent samples (stretch row)
-     - 73.2
-     - 73.2
-     - 77.5
+     - 70.97
+     - 70.97
+     - 74.23
      - dB
      - at least 70
      - model
    * - Largest oxide or junction voltage of a core device
-     - 1.824
-     - 1.876
-     - 2.055
+     - 1.914
+     - 1.920
+     - 2.040
      - V
      - own, at most 1.98
      - extracted, not met
@@ -397,16 +420,68 @@ design target of this macro, and the others are the specification's.
 The stretch row of the 0.9 V hold step (at most 0.75 mV at every corner) is
 met with the same figures as the first row. The start-up of the bias from
 its zero-current state takes at most 0.28 us, and that of the boost rail
-from zero current and from its false state at most 5.84 and 4.30 us
-(slow_cold).
+from zero current and from its false state at most 6.31 and 4.79 us
+(slow_cold). The hold step is linear over the span, about -6 mV per volt of
+VIN at every corner, because the compensation charge is proportional to VB
+less VIN. That slope is a gain error of about 0.6 % and does not limit the
+SFDR.
+
+The 0.9 V hold step moves by -0.05 mV per volt of DVDD at typical and
+-0.19 mV/V at ss and -40 C, and by 0.19 mV between passives low and high at
+typical (``make sensitivity`` on commit d9f3af5). A track of up to 600 us
+keeps the first hold step within 0.3 mV of a normal one at fast_hot and
+fs_hot (copies of the long_track bench with longer tracks, design notes,
+note 21). Longer tracks let NGATE sag by about 0.16 mV/us at fast_hot.
+
+The following table gives the worst figure over the 28 crossings of the
+operating box, the process and temperature ends by the DVDD ends (1.62 V
+beside AVDD 3.0 V, 1.98 V beside AVDD 3.6 V) by the passives ends
+(``make crossings`` on commit d9f3af5, extracted core). Mismatch ran at the
+two worst crossings and the other benches at the four worst. The full table
+is in the design review, section 3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 14 40
+
+   * - Parameter
+     - Worst
+     - Crossing
+   * - Hold step at 0.9 V (mV)
+     - 0.404
+     - sf, -40 C, DVDD 1.98 V, AVDD 3.6 V, passives high
+   * - Hold step at 0.9 V, 10 mismatch samples (mV)
+     - 0.553
+     - the same crossing, sample 5
+   * - Hold step over 0.5 to 1.3 V (mV)
+     - 2.891
+     - ss, -40 C, DVDD 1.62 V, AVDD 3.0 V, passives low, 0.5 V
+   * - Buffer phase margin into 2 pF (deg)
+     - 72.3
+     - fs, 125 C, DVDD 1.98 V, AVDD 3.6 V, passives low
+   * - Buffer phase margin with the ATEST load (deg)
+     - 47.8
+     - fs, 125 C, DVDD 1.98 V, AVDD 3.6 V, passives low
+   * - Bias start-up (us)
+     - 0.46
+     - sf, -40 C, DVDD 1.62 V, AVDD 3.0 V, passives high
+   * - Boost rail VB (V)
+     - 1.775
+     - fs, 125 C, DVDD 1.62 V, AVDD 3.0 V, passives low
+   * - Boost rail start-up, ramps and stuck starts (us)
+     - 6.78
+     - sf, -40 C, DVDD 1.62 V, AVDD 3.0 V, passives high
+   * - Hold step after a 100 us track less a normal one (mV)
+     - 0.060
+     - fs, 125 C, DVDD 1.62 V, AVDD 3.0 V, passives low
 
 ngspice devices are silent in transient, so none of the figures above
 holds noise. An estimate is given in the following table: kT/C of the
 1 pF hold capacitor, computed, and the buffer's output noise integrated
 from 1 kHz to 10 GHz by ``.noise`` in ``benches/noise.sp``. The buffer
 figures come from ``signoff sim`` of that bench at typical and fast_hot,
-as ``make recorded`` runs it, made once on 2026-12-26 on the schematics of
-the buffer and the bias. The sum is the root of the sum of squares.
+as ``make recorded`` runs it on commit d9f3af5, on the schematics of the
+buffer and the bias. The sum is the root of the sum of squares.
 
 .. list-table::
    :header-rows: 1
@@ -741,14 +816,15 @@ as well, and gave 44 failures in a run of the testbench by hand.
 10. Layout
 ==========
 
-The switch pair with its dummies, the hold capacitor, CC and the final
-stages of the driver (the bootstrap and the PMOS gate inverter) form the
-drawn cell hold_core, written by a Magic Tcl script (``layout/hold_core.tcl``,
-``make layout``). The NMOS and PMOS rows mirror each other about the HOLD
-wire, HOLD is shielded on both sides and above, and the hold capacitor
-sits below with its top plate on HOLD. The width of the NMOS was refitted on
-the extracted view. The cell's figures are given in the following table.
-
+The switch pair with its dummies, the hold capacitor, the compensation
+device MC and the final stages of the driver (the bootstrap, the level
+shifter and the local gates on VB) form the drawn cell hold_core, written by
+a Magic Tcl script (``layout/hold_core.tcl``, ``make layout``). The NMOS and
+PMOS rows mirror each other about the HOLD wire, HOLD is shielded on both
+sides and above, and the hold capacitor sits below with its top plate on
+HOLD. MC sits right of the PMOS row, with its gate bar dropping to the top
+plate of CH. Its width was refitted on the extracted view. The cell's
+figures are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -757,13 +833,13 @@ the extracted view. The cell's figures are given in the following table.
    * - Figure
      - Value
    * - Size
-     - 55.55 x 60.44 um
+     - 70.55 x 72.04 um
    * - Area
-     - 3357.2 um2
+     - 5082.1 um2
    * - DRC (KLayout and Magic) and LVS
      - clean, matched
    * - Hold step at 0.9 V of the core alone, worst corner
-     - 0.547 mV (fast_hot)
+     - 0.294 mV (fast_hot)
 
 The figures are from ``signoff run signoff/hold_core.toml`` in the CI run
 of section 4.
@@ -789,13 +865,7 @@ The limits in the following table are not met. They stand in
      - Reason
    * - core_terminal_stress, core_terminal_stress_sampling (own)
      - at most 1.98 V
-     - 2.055 V at sf_cold (CI run of section 4, extracted)
-     - Logic nodes of the core overshoot a 1.98 V DVDD by up to 75 mV at
-       its edges. Three attempts are recorded in the design notes (note 13).
-   * - hold_step_0v9 at the crossing ss, -40 C, DVDD 1.98 V, AVDD 3.6 V,
-       res and cap high (outside the five corners)
-     - at most 1.5 mV
-     - 1.536 mV (``make crossings``, 2026-12-25, extracted)
-     - The step follows DVDD by about 3.6 mV/V through a path not yet
-       isolated, and CC spreads over the cap corners (design notes,
-       note 17).
+     - 2.040 V at sf_cold (CI run of section 4, extracted)
+     - TRK overshoots a 1.98 V DVDD at its edges, and the level shifter's
+       input MLN1 sees it from gate to source. Three attempts are recorded
+       in the design notes (note 13).

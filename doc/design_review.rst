@@ -175,8 +175,9 @@ the same form.
 3. Recorded runs
 ================
 
-The runs below are not part of CI. Each was run once, on 2026-12-25, and its
-result is recorded here with the design that it ran on.
+The runs below are not part of CI. Each was run once, and its result is
+recorded here with the date and the design that it ran on. Runs without a
+date of their own are from 2026-12-25.
 
 R7, start-up device removed
    The patch of fault ``bias_no_startup`` applied to a copy of the design
@@ -192,14 +193,13 @@ R7, start-up device removed
    fast_hot (startup bench in the full ``signoff run``).
 
 R8, ``make accuracy``
-   On the extracted core with Wn 5.6 um, the pedestal bench at typical with
-   reltol 1e-5 gave step_0v9_mv 0.0687, and the same deck at reltol 1e-6
-   gave 0.0682: the figure moved by 0.0005 mV, within the script's
-   0.020 mV bound.
+   Run on 2026-12-26 on commit 769a082. On the extracted core, the pedestal
+   bench at typical with reltol 1e-5 gave step_0v9_mv 0.0585, and the same
+   deck at reltol 1e-6 gave 0.0591: the figure moved by 0.0006 mV, within
+   the script's 0.020 mV bound.
 
 R13, ``benches/mux_unpowered.sp`` (``make recorded``)
-   Run before the switch core was reworked. test_mux and the bench have not
-   changed since.
+   Run again on 2026-12-26 on commit d9f3af5 with the same figures.
    AVDD ramped up in 1 us and in 100 us, and held, with DVDD at 0 V and ATEST
    driven to AVDD. After the ramp the current through the mux was at most
    0.029 nA (fast_hot), which moves VOUT by at most 0.29 uV; AVDD drew
@@ -229,14 +229,13 @@ Sizing bench on the extracted core
    fit within 0.003 mV. MN was redrawn at 5.6 um (design notes, note 15).
 
 Crossings of the ranges (``make crossings``)
-   Each block's shortest bench ran once at eight corners that cross the
-   specification's ranges: pedestal for hold_core and gate_driver,
-   stability for buffer_ota, startup for bias and boost for boost_ref, on
-   the extracted core, without mismatch. The table below gives the 0.9 V
-   hold step with its sign, the largest step over 0.5 to 1.3 V, the lowest
-   buffer phase margin, the slower bias start-up from a supply ramp, VB,
-   and the slowest boost start-up from a supply ramp or from zero current.
-   Passives low or high means res and cap at that end.
+   Run on 2026-12-26 on commit d9f3af5, on the extracted core. The pedestal
+   bench ran at the 28 crossings of ``benches/crossings.toml``: the process
+   and temperature ends (ss, sf and ff at -40 C, ff, fs and ss at 125 C, tt
+   at 27 C) by the DVDD ends (1.62 V beside AVDD 3.0 V, 1.98 V beside AVDD
+   3.6 V) by the passives ends. The table below gives the 0.9 V step with its
+   sign and the largest step over 0.5 to 1.3 V. Every crossing meets the
+   1.5 mV row and the 0.75 mV stretch row, and the design target of 1.0 mV.
 
    .. list-table::
       :header-rows: 1
@@ -244,74 +243,122 @@ Crossings of the ranges (``make crossings``)
       * - Crossing
         - 0.9 V step (mV)
         - Span (mV)
-        - Buffer PM (deg)
-        - Bias start (us)
-        - VB (V)
-        - Boost start (us)
-      * - ss, -40 C, DVDD 1.98, AVDD 3.6, passives high
-        - +1.536, missed
-        - 1.793
-        - 87.9
-        - 0.12
-        - 1.795
-        - 3.02
-      * - ff, 125 C, DVDD 1.62, AVDD 3.0, passives low
-        - -1.086
-        - 1.477
-        - 72.8
-        - 0.09
-        - 1.777
-        - 3.92
-      * - ss, -40 C, DVDD 1.62, AVDD 3.0, passives low
-        - -1.419
-        - 1.511
-        - 76.9
-        - 0.51
-        - 1.792
-        - 4.29
-      * - ff, 125 C, DVDD 1.98, AVDD 3.6, passives high
-        - +1.366
-        - 1.840
-        - 80.7
-        - 0.12
-        - 1.793
-        - 4.75
-      * - ss, -40 C, DVDD 1.98, AVDD 3.0, passives low
-        - -0.110
-        - 0.189
-        - 76.9
-        - 0.51
-        - 1.792
-        - 4.29
-      * - ff, 125 C, DVDD 1.62, AVDD 3.6, passives high
-        - +0.535
-        - 1.107
-        - 80.7
-        - 0.12
-        - 1.778
-        - 4.75
-      * - tt, 27 C, DVDD 1.98, AVDD 3.0
-        - +0.528
-        - 0.947
-        - 80.9
-        - 0.25
-        - 1.797
-        - 5.30
-      * - tt, 27 C, DVDD 1.62, AVDD 3.6
-        - -0.632
-        - 0.797
-        - 80.6
-        - 0.10
-        - 1.801
-        - 2.59
+      * - ss_cold_dvdd_low_passives_low
+        - +0.260
+        - 2.891
+      * - ss_cold_dvdd_low_passives_high
+        - +0.036
+        - 2.172
+      * - ss_cold_dvdd_high_passives_low
+        - +0.197
+        - 2.869
+      * - ss_cold_dvdd_high_passives_high
+        - -0.028
+        - 2.141
+      * - sf_cold_dvdd_low_passives_low
+        - -0.211
+        - 2.579
+      * - sf_cold_dvdd_low_passives_high
+        - -0.380
+        - 2.282
+      * - sf_cold_dvdd_high_passives_low
+        - -0.230
+        - 2.647
+      * - sf_cold_dvdd_high_passives_high
+        - -0.404
+        - 2.339
+      * - ff_cold_dvdd_low_passives_low
+        - -0.047
+        - 2.809
+      * - ff_cold_dvdd_low_passives_high
+        - -0.239
+        - 2.123
+      * - ff_cold_dvdd_high_passives_low
+        - -0.044
+        - 2.791
+      * - ff_cold_dvdd_high_passives_high
+        - -0.247
+        - 2.153
+      * - ff_hot_dvdd_low_passives_low
+        - -0.017
+        - 2.495
+      * - ff_hot_dvdd_low_passives_high
+        - -0.167
+        - 1.855
+      * - ff_hot_dvdd_high_passives_low
+        - -0.017
+        - 2.489
+      * - ff_hot_dvdd_high_passives_high
+        - -0.180
+        - 1.907
+      * - fs_hot_dvdd_low_passives_low
+        - +0.295
+        - 2.680
+      * - fs_hot_dvdd_low_passives_high
+        - +0.113
+        - 2.023
+      * - fs_hot_dvdd_high_passives_low
+        - +0.317
+        - 2.700
+      * - fs_hot_dvdd_high_passives_high
+        - +0.115
+        - 2.025
+      * - ss_hot_dvdd_low_passives_low
+        - +0.089
+        - 2.527
+      * - ss_hot_dvdd_low_passives_high
+        - -0.072
+        - 1.891
+      * - ss_hot_dvdd_high_passives_low
+        - +0.070
+        - 2.523
+      * - ss_hot_dvdd_high_passives_high
+        - -0.101
+        - 1.877
+      * - tt_dvdd_low_passives_low
+        - +0.054
+        - 2.714
+      * - tt_dvdd_low_passives_high
+        - -0.129
+        - 2.025
+      * - tt_dvdd_high_passives_low
+        - +0.046
+        - 2.704
+      * - tt_dvdd_high_passives_high
+        - -0.147
+        - 2.004
 
-   Every other row of the four benches was met at every crossing. The
-   0.9 V step misses its 1.5 mV row at slow and cold with DVDD high, and
-   the stretch row at four crossings. Two effects add. The step moves by
-   about +3.6 mV per volt of DVDD, through a path not yet isolated (design
-   notes, note 17), and CC spreads over the cap corners (V2), which moves
-   the step by about 1.6 mV between passives low and high at slow and cold.
-   The miss stands in ``signoff/pending``.
+   Ten mismatch samples at the two worst crossings gave at most 0.553 mV
+   (sf_cold_dvdd_high_passives_high, sample 5) and 0.529 mV
+   (sf_cold_dvdd_low_passives_high, sample 5). At the four worst crossings
+   (those two and fs_hot_dvdd_high_passives_low and
+   fs_hot_dvdd_low_passives_low) every row of the other benches was met:
+   buffer phase margin at least 72.3 deg, and 47.8 deg with the ATEST load
+   (fs_hot_dvdd_high_passives_low), bias start-up at most 0.46 us, VB from
+   1.775 to 1.781 V, boost start-up at most 6.78 us, and the long-track
+   difference at most 0.060 mV. The keeper MSK was added after this run
+   (commit 769a082). It moved the 0.9 V step at the five locked corners by
+   at most 5 uV (``signoff sim`` of the pedestal bench before and after),
+   and the crossings were not run again.
+
+   The run of 2026-12-25 on the previous core missed the 1.5 mV row at ss,
+   -40 C, DVDD 1.98 V with passives high (+1.536 mV), and the review of the
+   drawn core found -1.865 and +1.722 mV at other crossings (section 6, D1).
+
+D3, ``benches/power_sequence.sp`` (``make recorded``)
+   Run on 2026-12-26 on commit d9f3af5 at typical, slow_cold and fast_hot.
+   With DVDD held at 0 V and AVDD up, a 1.3 V source behind 100 ohm drives
+   2.86, 2.68 and 3.54 mA into the DVDD wells and VIN is clamped at 1.014,
+   1.033 and 0.946 V. At 0.9 V the current is 0.43 to 1.05 mA and at 0.5 V
+   at most 0.017 mA. Dropping DVDD during a track gives the same figures.
+   VB holds 1.79 to 1.80 V with DVDD absent, because the level shifter
+   latches the hold state (design notes, note 25). With DVDD up the input
+   draws at most 0.37 nA in hold (fast_hot).
+
+Noise estimate (``make recorded``)
+   Run on 2026-12-26 on commit d9f3af5. The buffer's output noise from
+   ``.noise`` is 242 uV rms at typical and 276 uV rms at fast_hot, as
+   before, since the buffer and the bias have not changed.
 
 4. Review of the first cut
 ==========================
@@ -425,9 +472,8 @@ change. The reviewer worked cases on a reduced copy of the core.
      - The 1 x 1 um MIM spreads by +31 % and -25 % over the cap corners
        against 12 % for CH, which moves the 0.9 V step by about 0.9 mV.
      - serious
-     - None in this design. A smaller coupling needs a divider of larger
-       MIMs and a reset switch. The spread is recorded at the crossings of
-       passives against transistors.
+     - None in that design. A smaller coupling needs a divider of larger
+       MIMs and a reset switch. MC has since replaced CC (section 6, D1).
      - Crossings (section 3).
    * - V3
      - CC carries most of the charge that cancels the NMOS, so the width

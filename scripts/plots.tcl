@@ -272,7 +272,7 @@ proc hold_step_plot {} {
         "set xlabel \"DC input (V)\"" \
         "set ylabel \"Signed hold step (mV)\"" \
         "set xrange \[0.45:1.35\]" \
-        "set yrange \[-2:2.25\]" \
+        "set yrange \[-3:3.5\]" \
         "set xtics 0.1" \
         "set ytics 0.5" \
         "set key top center horizontal box opaque samplen 1.5 width -1 font \",8\"" \
