@@ -42,42 +42,45 @@ drives SEQ_TRACK and TEST_MODE.
 ## 1. Results
 
 The table below gives the worst figure of each row over the five locked corners, from `bash .ci/run` on a fresh
-clone of commit a1b42b7 on 2026-12-26 (`signoff run signoff/escrow_hold.toml` ended in SIGNOFF OPEN).
-Rows marked "extracted" ran with the capacitance extraction of the drawn hold_core and the other blocks'
-schematic netlists; rows marked "schematic" ran on blocks that are not drawn. The drawn core alone passes its own
-configuration in the same run, `signoff/hold_core.toml` (DRC, LVS, extraction, area 3357 um2, 0.9 V step of the
-core alone at most 0.55 mV at fast_hot).
+clone of commit 769a082 on 2026-12-26 (`signoff run signoff/escrow_hold.toml` ended in SIGNOFF OPEN, and the whole
+run took 23 min 8 s). Rows marked "extracted" ran with the capacitance extraction of the drawn hold_core and the
+other blocks' schematic netlists; rows marked "schematic" ran on blocks that are not drawn. The drawn core alone
+passes its own configuration in the same run, `signoff/hold_core.toml` (DRC, LVS, extraction, area 5082 um2,
+0.9 V step of the core alone at most 0.29 mV at fast_hot).
 
 | Row | Limit | Worst figure | At | View | Status |
 |---|---|---|---|---|---|
-| hold_step_0v9 | at most 1.5 mV | 0.296 mV | fast_hot | extracted | met |
-| hold_step_0v9_mismatch | at most 1.5 mV | 0.925 mV | sf_cold, sample 6 of 10 | extracted | met |
-| hold_step_span | at most 5 mV | 0.666 mV | fs_hot | extracted | met |
-| hold_step_0v9_stretch (stretch) | at most 0.75 mV | 0.296 mV | fast_hot | extracted | met |
-| buffer_settling | at most 0.4 mV | 0.056 mV | fast_hot | extracted | met |
+| hold_step_0v9 | at most 1.5 mV | 0.336 mV | sf_cold | extracted | met |
+| hold_step_0v9_mismatch | at most 1.5 mV | 0.728 mV | sf_cold, sample 4 of 10 | extracted | met |
+| hold_step_span | at most 5 mV | 2.498 mV | sf_cold | extracted | met |
+| hold_step_0v9_stretch (stretch) | at most 0.75 mV | 0.336 mV | sf_cold | extracted | met |
+| buffer_settling | at most 0.4 mV | 0.086 mV | typical | extracted | met |
 | buffer_phase_margin | at least 55 deg | 72.6 deg | fast_hot | schematic | met |
-| sfdr | at least 60 dB | 73.98 dB | slow_cold | extracted | met |
-| function_typical (ENOB) | at least 9 bit | 12.18 bit | typical | extracted | met |
-| function (ENOB) | at least 9 bit | 11.21 bit | slow_cold | extracted | met |
-| power | at most 1.5 mW | 0.634 mW | typical | extracted | met |
-| droop | at most 1 mV | 0.698 mV | fast_hot | extracted | met |
+| sfdr | at least 60 dB | 74.97 dB | slow_cold | extracted | met |
+| function_typical (ENOB) | at least 9 bit | 12.31 bit | typical | extracted | met |
+| function (ENOB) | at least 9 bit | 11.36 bit | slow_cold | extracted | met |
+| power | at most 1.5 mW | 0.637 mW | typical | extracted | met |
+| droop | at most 1 mV | 0.575 mV | fast_hot | extracted | met |
 | bias_startup | at most 10 us | 0.517 us | slow_cold | schematic | met |
-| test_pedestal_agreement | at most 0.3 mV | 0.074 mV | fast_hot | extracted | met |
-| test_droop_agreement | at most 0.3 mV | 0 mV | every corner | extracted | met |
-| core_terminal_stress (own row) | at most 1.98 V | 2.055 V | sf_cold | extracted | missed, pending |
-| core_terminal_stress_sampling (own row) | at most 1.98 V | 2.055 V | sf_cold | extracted | missed, pending |
-| tracking_time_constant (own row) | at most 1.0 ns | 0.477 ns | fs_hot | extracted | met |
-| tracking_spread (own row) | at most 0.3 ns | 0.045 ns | slow_cold | extracted | met |
-| sizing_fit_agreement (own row) | at most 0.2 mV | 0.019 mV | slow_cold | extracted | met |
+| test_pedestal_agreement | at most 0.3 mV | 0.056 mV | slow_cold | extracted | met |
+| test_droop_agreement | at most 0.3 mV | 0.0005 mV | fs_hot | extracted | met |
+| hold_step_long_track (own row) | at most 0.3 mV | 0.062 mV | fs_hot | extracted | met |
+| junction_vb_over_top (own row) | at most 0.3 V | 0.214 V | fast_hot | extracted | met |
+| junction_bot_low (own row) | at least -0.3 V | -0.040 V | fs_hot | extracted | met |
+| core_terminal_stress (own row) | at most 1.98 V | 2.040 V | sf_cold | extracted | missed, pending |
+| core_terminal_stress_sampling (own row) | at most 1.98 V | 2.040 V | sf_cold | extracted | missed, pending |
+| tracking_time_constant (own row) | at most 1.0 ns | 0.424 ns | fs_hot | extracted | met |
+| tracking_spread (own row) | at most 0.3 ns | 0.024 ns | slow_cold | extracted | met |
+| sizing_fit_agreement (own row) | at most 0.2 mV | 0.017 mV | slow_cold | extracted | met |
 | bias_startup_stuck (own row) | at most 10 us | 0.277 us | slow_cold | schematic | met |
-| boost_level (own row) | 1.764 to 1.836 V | 1.784 V | fs_hot | extracted | met |
-| boost_peak (own row) | at most 1.95 V | 1.841 V | fast_hot | extracted | met |
-| boost_startup (own row) | at most 10 us | 5.89 us | slow_cold | extracted | met |
-| boost_startup_stuck (own row) | at most 10 us | 5.84 us | slow_cold | extracted | met |
-| boost_startup_false (own row) | at most 10 us | 4.30 us | slow_cold | extracted | met |
-| boost_phase_margin (own row) | at least 45 deg | 66.8 deg | sf_cold | extracted | met |
-| model_agreement | at most 0.3 mV | 0.047 mV | slow_cold | model against extracted | met |
-| model_sfdr_1024 (stretch) | at least 70 dB | 73.2 dB | typical | model | met |
+| boost_level (own row) | 1.764 to 1.836 V | 1.771 V | fs_hot | extracted | met |
+| boost_peak (own row) | at most 1.95 V | 1.802 V | typical | extracted | met |
+| boost_startup (own row) | at most 10 us | 6.39 us | slow_cold | extracted | met |
+| boost_startup_stuck (own row) | at most 10 us | 6.31 us | slow_cold | extracted | met |
+| boost_startup_false (own row) | at most 10 us | 4.79 us | slow_cold | extracted | met |
+| boost_phase_margin (own row) | at least 45 deg | 73.8 deg | sf_cold | extracted | met |
+| model_agreement | at most 0.3 mV | 0.068 mV | slow_cold | model against extracted | met |
+| model_sfdr_1024 (stretch) | at least 70 dB | 70.97 dB | typical | model | met |
 | sequencer_bench | no failure | 0 | no corner | RTL and model | met |
 | sequencer_reset | no unknown output | 0 | no corner | RTL | met |
 | flow_setup_slack | at least 0 ns | 99.79 ns | slow and fast Liberty, 5 % derate | routed sequencer | met |
@@ -85,12 +88,15 @@ core alone at most 0.55 mV at fast_hot).
 | flow_drc_violations | none | 0 | | routed sequencer | met |
 
 The nine planted faults of the configuration were each caught in the same run, and the planted dummy gate on HOLD
-was caught by LVS in `signoff/hold_core.toml`. The crossings of the specification's ranges are run outside CI
-(`make crossings`, once on 2026-12-25); their results are in the design review, section 3. One of them misses a
-row: the 0.9 V step reaches 1.536 mV at ss, -40 C, DVDD 1.98 V with res and cap high.
+was caught by LVS in `signoff/hold_core.toml`. Over the 28 crossings of the operating box (`make crossings` on
+commit d9f3af5, design review, section 3), the 0.9 V step stays within 0.404 mV (sf, -40 C, DVDD 1.98 V, passives
+high), the worst of 10 mismatch samples at the two worst crossings is 0.553 mV, and every row of the other benches
+is met at the four worst crossings. The 0.9 V step moves by -0.05 mV per volt of DVDD at typical and -0.19 mV/V at
+ss and -40 C, and by 0.19 mV between passives low and high at typical (`make sensitivity` on commit d9f3af5).
 
 The rows that are not met are listed in `signoff/pending`, which `make test` prints. The datasheet,
-`doc/datasheet.rst`, gives the characteristics over the corners, the test mode, the model and the layout.
+`doc/datasheet.rst`, gives the characteristics over the corners and the crossings, the ratings and power
+sequencing, the test mode, the model and the layout.
 
 ## 2. Usage
 
