@@ -692,41 +692,41 @@ five levels.
      - sf_cold
      - fs_hot
    * - TAU_TRACK (ns)
-     - 0.388
-     - 0.405
-     - 0.382
-     - 0.330
-     - 0.468
+     - 0.343
+     - 0.362
+     - 0.332
+     - 0.295
+     - 0.411
    * - PED_0V9 (mV)
-     - 0.053
-     - 0.075
-     - -0.293
-     - 0.101
-     - -0.008
+     - -0.101
+     - -0.052
+     - -0.048
+     - -0.501
+     - 0.155
    * - PED_SLOPE (mV/V)
-     - 1.228
-     - 1.037
-     - 1.480
-     - 0.981
-     - 1.751
+     - -4.797
+     - -4.370
+     - -5.333
+     - -4.982
+     - -4.409
    * - PED_KNEE (V)
-     - 0.898
-     - 0.950
-     - 0.865
-     - 1.075
-     - 0.871
+     - 0.895
+     - 0.915
+     - 0.866
+     - 1.060
+     - 0.872
    * - PED_BEND (mV/V)
-     - 1.031
-     - 0.886
-     - 0.637
-     - 1.113
-     - 0.717
+     - 1.326
+     - 1.172
+     - 1.088
+     - 1.183
+     - 1.056
    * - DROOP_0V9 (uV/us)
-     - -0.04
-     - -0.31
-     - -33.9
-     - 0.32
-     - -30.9
+     - 1.87
+     - 0.82
+     - -29.62
+     - 0.82
+     - -24.59
    * - BUF_GAIN
      - 1.000065
      - 1.000030
@@ -758,17 +758,17 @@ five levels.
      - 27.4
      - 48.3
    * - Agreement with the transistors (mV)
-     - 0.034
-     - 0.047
-     - 0.028
-     - 0.027
-     - 0.042
+     - 0.046
+     - 0.068
+     - 0.052
+     - 0.023
+     - 0.059
    * - SFDR of 1024 samples (dB)
-     - 73.2
-     - 74.7
-     - 77.5
-     - 75.3
-     - 76.4
+     - 71.0
+     - 72.1
+     - 72.8
+     - 74.2
+     - 73.0
 
 The model holds no noise, no supply dependence within a corner and no
 start-up. Before the sequencer leaves reset, its select is unknown, and the
