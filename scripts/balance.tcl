@@ -60,31 +60,27 @@ proc balance::Hold {params} {
     return $ch
 }
 
-# The compensation capacitor and its swing come as a pair, or not at all.
-proc balance::Coupling {params} {
-    if {![dict exists $params cc] && ![dict exists $params swing_c]} {
+# A compensation size and its swing come as a pair, or not at all.
+proc balance::Pair {params size swing what} {
+    if {![dict exists $params $size] && ![dict exists $params $swing]} {
         return [list 0.0 0.0]
     }
-    set cc      [Get $params cc]
-    set swing_c [Get $params swing_c]
-    if {$cc < 0} {
-        error "balance: compensation capacitance must not be negative, got $cc"
+    set value [Get $params $size]
+    set level [Get $params $swing]
+    if {$value < 0} {
+        error "balance: compensation $what must not be negative, got $value"
     }
-    return [list $cc $swing_c]
+    return [list $value $level]
 }
 
-# The compensation NMOS width and the swing of its drain and source node
-# come as a pair, or not at all.
+# capacitor and its swing
+proc balance::Coupling {params} {
+    return [Pair $params cc swing_c capacitance]
+}
+
+# NMOS width and the swing of its drain and source node
 proc balance::Compensator {params} {
-    if {![dict exists $params wc] && ![dict exists $params swing_y]} {
-        return [list 0.0 0.0]
-    }
-    set wc      [Get $params wc]
-    set swing_y [Get $params swing_y]
-    if {$wc < 0} {
-        error "balance: compensation width must not be negative, got $wc"
-    }
-    return [list $wc $swing_y]
+    return [Pair $params wc swing_y width]
 }
 
 # Step of the compensation NMOS per metre of NMOS overlap, in V/m. Its gate

@@ -122,6 +122,18 @@ proc sizing::parameter {line key args} {
     return $value
 }
 
+# indices of the instance lines inside hold_core
+proc sizing::instances {lines} {
+    lassign [core_range $lines] first last
+    set found {}
+    for {set i [expr {$first + 1}]} {$i < $last} {incr i} {
+        if {[regexp -nocase {^x} [lindex [words [lindex $lines $i]] 0]]} {
+            lappend found $i
+        }
+    }
+    return $found
+}
+
 # Lines of the NMOS (n) or PMOS (p) switch. Extracted netlists name devices
 # freely and may give each finger a line, so a switch line is found by its
 # gate net and by a drain and source on HOLD and VIN, in either order.
@@ -130,12 +142,9 @@ proc sizing::switch_lines {lines type} {
     variable switch_gate
     set model [dict get $switch_model $type]
     set gate  [dict get $switch_gate $type]
-    lassign [core_range $lines] first last
     set found {}
-    for {set i [expr {$first + 1}]} {$i < $last} {incr i} {
-        set words [words [lindex $lines $i]]
-        if {![regexp -nocase {^x} [lindex $words 0]]} continue
-        lassign $words name drain gate_net source bulk kind
+    foreach i [instances $lines] {
+        lassign [words [lindex $lines $i]] name drain gate_net source bulk kind
         if {![same $gate_net $gate]} continue
         set ends [lsort [string toupper [list $drain $source]]]
         if {$ends ne {HOLD VIN}} continue
@@ -153,8 +162,12 @@ proc sizing::switch_lines {lines type} {
 # Total width in um. W is the whole width of a line over its nf fingers, as
 # in the kit's BSIM4 models, so only m multiplies it.
 proc sizing::switch_width {lines type} {
+    return [total_width $lines [switch_lines $lines $type]]
+}
+
+proc sizing::total_width {lines indices} {
     set total 0.0
-    foreach index [switch_lines $lines $type] {
+    foreach index $indices {
         set line [lindex $lines $index]
         set total [expr {$total + [parameter $line w] * [parameter $line m 1]}]
     }
@@ -189,12 +202,10 @@ proc sizing::switch_path {lines type} {
 
 # kit MIM capacitors between two nets, as ngspice paths
 proc sizing::mim_capacitors {lines net_a net_b} {
-    lassign [core_range $lines] first last
     set wanted [lsort [string toupper [list $net_a $net_b]]]
     set paths {}
-    for {set i [expr {$first + 1}]} {$i < $last} {incr i} {
+    foreach i [instances $lines] {
         set words [words [lindex $lines $i]]
-        if {![regexp -nocase {^x} [lindex $words 0]]} continue
         if {![regexp -nocase {^sky130_fd_pr__cap_mim_m3_[12]$} [lindex $words 3]]} continue
         if {[lsort [string toupper [lrange $words 1 2]]] eq $wanted} {
             lappend paths "@c.xdut.[string tolower [lindex $words 0]].c1\[capacitance\]"
@@ -215,12 +226,9 @@ proc sizing::hold_capacitors {lines} {
 proc sizing::compensation_lines {lines} {
     variable switch_model
     set model [dict get $switch_model n]
-    lassign [core_range $lines] first last
     set found {}
-    for {set i [expr {$first + 1}]} {$i < $last} {incr i} {
-        set words [words [lindex $lines $i]]
-        if {![regexp -nocase {^x} [lindex $words 0]]} continue
-        lassign $words name drain gate_net source bulk kind
+    foreach i [instances $lines] {
+        lassign [words [lindex $lines $i]] name drain gate_net source bulk kind
         if {![same $kind $model] || ![same $gate_net HOLD]} continue
         if {![same $drain $source] || [same $drain HOLD]} continue
         lappend found $i
@@ -233,12 +241,7 @@ proc sizing::compensation_lines {lines} {
 
 # Total width in um, W times m as for the switches.
 proc sizing::compensation_width {lines} {
-    set total 0.0
-    foreach index [compensation_lines $lines] {
-        set line [lindex $lines $index]
-        set total [expr {$total + [parameter $line w] * [parameter $line m 1]}]
-    }
-    return $total
+    return [total_width $lines [compensation_lines $lines]]
 }
 
 # net that the compensation NMOS ties its drain and source to
