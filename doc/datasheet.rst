@@ -151,6 +151,11 @@ The macro is specified under the conditions in the following table.
      - 1 pF, 10 pF and 10 Mohm
      -
 
+An input step must arrive at the start of the track phase. A step late in
+the track phase is held in error, because the buffer is still slewing at the
+hold edge and its input pair shares charge with the hold capacitor as it
+settles.
+
 The ratings in the following table must not be exceeded, with or without
 power. The input limits keep the junctions of the core off, DVDD is the
 oxide rating of its 01v8 devices, and AVDD is the highest level at which the
@@ -770,9 +775,10 @@ five levels.
      - 74.2
      - 73.0
 
-The model holds no noise, no supply dependence within a corner and no
-start-up. Before the sequencer leaves reset, its select is unknown, and the
-model takes only a change of the track signal from 1 to 0 as a hold edge.
+The model holds no noise, no supply dependence within a corner, no
+start-up, or the error of an input step late in the track phase. Before the
+sequencer leaves reset, its select is unknown, and the model takes only a
+change of the track signal from 1 to 0 as a hold edge.
 
 9. Sequencer implementation
 ===========================

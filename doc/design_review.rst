@@ -586,3 +586,9 @@ answers of the present core are entered below.
      - The step now moves by -0.93 mV per volt of VB (note 20).
      - ``hold_step_0v9_mismatch``; mismatch at the two worst crossings
        (section 3).
+   * - D10
+     - An input step late in track is held tens of millivolts off: the
+       buffer, still slewing, shares its input pair's charge with HOLD.
+     - serious
+     - Stated in the datasheet, sections 3 and 8.
+     - No bench steps the input late.
