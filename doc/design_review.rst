@@ -587,8 +587,8 @@ answers of the present core are entered below.
      - ``hold_step_0v9_mismatch``; mismatch at the two worst crossings
        (section 3).
    * - D10
-     - An input step late in track is held tens of millivolts off: the
-       buffer, still slewing, shares its input pair's charge with HOLD.
+     - An input step late in track is held in error, for the cause given in
+       the datasheet, section 3.
      - serious
      - Stated in the datasheet, sections 3 and 8.
      - No bench steps the input late.
